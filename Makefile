@@ -1,0 +1,74 @@
+# ==============================================================================
+# Makefile  HABIT build, benches and tests
+# ==============================================================================
+
+SHELL   := /bin/bash
+CONFIG  := signoff/habit.toml
+CORNER  ?= tt
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+PACKAGES := numpy scipy pytest matplotlib
+
+export TMPDIR ?= /tmp
+
+BENCHES := pattern access column hold_cell hold vpp loop vpp_start power \
+           disturb sense_trip decoder rowdrv wdrv ctrl
+
+.PHONY: all build venv test demo signoff pending clean $(BENCHES)
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Control logic netlist and bench inputs
+# ------------------------------------------------------------------------------
+
+STIMULI := $(patsubst %,build/stimulus/%.inc,pattern power disturb hold)
+
+build: build/habit_ctrl.spice $(STIMULI)
+
+build/habit_ctrl.json: rtl/habit_ctrl.sv rtl/habit_ctrl.tcl
+	mkdir -p build
+	yosys -q -l build/habit_ctrl.yosys.log -c rtl/habit_ctrl.tcl
+
+build/habit_ctrl.spice: build/habit_ctrl.json habit/netlist.py | venv
+	$(PYTHON) -m habit.netlist build/habit_ctrl.json -o $@
+
+build/stimulus/%.inc: habit/stimulus.py | venv
+	$(PYTHON) -m habit.stimulus $* -o $@
+
+# ------------------------------------------------------------------------------
+# Benches, one corner each (make column CORNER=ff_hot)
+# ------------------------------------------------------------------------------
+
+$(BENCHES): build
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+demo: build
+	signoff sim $(CONFIG) pattern --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+pending:
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build
