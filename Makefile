@@ -11,7 +11,7 @@ PACKAGES := numpy scipy pytest matplotlib
 
 export TMPDIR ?= /tmp
 
-BENCHES := pattern access column hold_cell hold vpp loop vpp_start power \
+BENCHES := pattern access column hold_cell hold vpp loop vpp_start power soa \
            disturb sense_trip decoder rowdrv wdrv ctrl
 
 .PHONY: all build venv test demo signoff pending clean $(BENCHES)

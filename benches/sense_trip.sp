@@ -93,6 +93,10 @@ CQ0   q0 0 10f
 * Idle logic levels of the row drivers and the sense timing chain. Without them
 * the operating point needs gmin stepping, which costs more than the transient.
 
+.nodeset v(vpp)=1.36
+
+* sparse LU of the array matrix: KLU factors it in a fraction of the default's time
+.options klu
 .nodeset v(xrow.x0.lsx)={vbb+1.66} v(xrow.x0.lsy)={vbb} v(xrow.x0.lsb)={vbb} v(xrow.x0.wsb)={vdd} v(xrow.x0.rsb)={vdd} v(xrow.x0.rdrv)=0
 .nodeset v(xrow.x1.lsx)={vbb+1.66} v(xrow.x1.lsy)={vbb} v(xrow.x1.lsb)={vbb} v(xrow.x1.wsb)={vdd} v(xrow.x1.rsb)={vdd} v(xrow.x1.rdrv)=0
 .nodeset v(xrow.x2.lsx)={vbb+1.66} v(xrow.x2.lsy)={vbb} v(xrow.x2.lsb)={vbb} v(xrow.x2.wsb)={vdd} v(xrow.x2.rsb)={vdd} v(xrow.x2.rdrv)=0

@@ -55,6 +55,8 @@ XB4  Q    QX   VSS  VSS sg13_lv_nmos w=1u    l=0.13u
 XCL  SD   VCLAMP RBL  VSS sg13_lv_nmos w=12u l=0.5u as=3.2p ad=3.2p ps=13u pd=13u
 * load: 0.3 V at 50 uA and 1.08 V; gate at ground only while reading
 XLD  SD   RPHB   VDD  VDD sg13_lv_pmos w=2u  l=0.6u
+* idle park at VRD, where the clamp carries no current; only holds the node
+XPK  SD   RPHB   VRD  VSS sg13_lv_nmos w=0.3u l=0.13u
 * bias sink I_b, switched on in the read phase
 XBS  RBL  RPH    BS   VSS sg13_lv_nmos w=1u  l=0.13u
 XBI  BS   VBN    VSS  VSS sg13_lv_nmos w=2u  l=2u
@@ -85,6 +87,7 @@ XCR1 SR   VCLAMP RBLR  VSS sg13_lv_nmos w=12u l=0.5u as=3.2p ad=3.2p ps=13u pd=1
 XCR2 SR   VCLAMP RBLR  VSS sg13_lv_nmos w=12u l=0.5u as=3.2p ad=3.2p ps=13u pd=13u
 XLR1 SR   RPHB   VDD   VDD sg13_lv_pmos w=2u  l=0.6u
 XLR2 SR   RPHB   VDD   VDD sg13_lv_pmos w=2u  l=0.6u
+XPKR SR   RPHB   VRD   VSS sg13_lv_nmos w=0.3u l=0.13u
 XBR1 RBLR RPH    BR1   VSS sg13_lv_nmos w=1u  l=0.13u
 XBI1 BR1  VBN    VSS   VSS sg13_lv_nmos w=2u  l=2u
 XBR2 RBLR RPH    BR2   VSS sg13_lv_nmos w=1u  l=0.13u

@@ -56,3 +56,83 @@ Four inverters of 1.5 um channel length delayed SAE by 3.3 ns after RPH at tt,
 which left too little of the 4 ns access budget at ss_hot. The channel length
 was reduced to 1.1 um. SAE now fires 2.15 ns after RPH at tt and 3.3 ns at
 ss_hot.
+
+1.6 Floating sense nodes stopped the operating point
+----------------------------------------------------
+
+With the loads off in idle, each sense node was held only by the subthreshold
+currents of the load and the clamp. The whole macro's operating point then
+failed in gmin and source stepping (singular matrix at the sense node), and
+ngspice fell back to a transient start. A 0.3 um NMOS now parks each sense node
+at VRD while RPH is low, where the clamp carries no current. The storage nodes
+float in the same way, so every whole-macro bench starts them from .ic values,
+opposite to the data first written.
+
+2. Row decoder, row drivers and write drivers
+=============================================
+
+2.1 Write word line too slow to fall
+------------------------------------
+
+With the output inverter on the slowly rising node of the level shifter, WWL
+fell in 1.26 ns at tt. The word line is now driven from the node that the
+shifter NMOS pulls down fast, through two inverters, and falls in 0.63 ns at
+tt and 0.86 ns at ss_hot.
+
+2.2 Write word line too slow to return
+--------------------------------------
+
+With a 0.3/0.6 um shifter PMOS, WWL returned to VPP in 2.0 ns at ss_cold and
+VPP = 1.20 V. A sizing sweep brought the worst case to 1.40 ns (ss_hot). A
+shifter with a series PMOS gated by WSEL was tried and dropped, because the
+stacked devices were slower with only 1.2 V of gate drive.
+
+2.3 Write bitline rise at ss_cold
+---------------------------------
+
+WBL rose to within 10 % of VDD in 0.545 ns at ss_cold because the DEN buffers
+and the NAND stack were too small. Enlarging them gave 0.437 ns.
+
+2.4 Park switch at ss_cold
+--------------------------
+
+Both devices of the park switch sit near threshold once WBL is close to VRD,
+and the PMOS also carries the tail of a released zero. A released WBL was
+still 20 mV away from VRD after 3.47 ns at ss_cold. At 1.2 um / 1.2 um it is
+7.2 mV away after 3 ns.
+
+2.5 hv voltage ratings
+----------------------
+
+The kit's hv model cards give VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX of 3.0 V
+but VDB_MAX = VSB_MAX = 1.6 V, the same values as the lv cards, and the PSP
+model flags every hv device of the level shifter (drain-to-bulk up to 1.78 V
+between VPP and VBB). The kit's process specification gives a junction
+breakdown of 12 V and a BVDSS of 5.3 V or more for the hv devices, so the
+1.6 V card values look carried over from the lv cards. The hv NMOS bulks sit
+at VBB, so in layout these devices must be the process's isolated hv NMOS.
+
+3. Control logic
+================
+
+3.1 DEN pulsed at a read after a write
+--------------------------------------
+
+With DEN = write flag and (CLK or delayed CLK), the flag of the finished write
+stayed set for one clock-to-output delay after the read's rising edge, which
+made a runt of about 150 ps. DEN is now WPH or (write flag and delayed CLK).
+It still rises with the write phase and holds about 2 ns past the falling edge.
+
+3.2 Reset latch lost in synthesis
+---------------------------------
+
+read_slang mapped the resettable address latch to a latch without reset, with
+the reset folded into its enable and data logic. read_verilog -sv keeps the
+reset latch, which maps to dllrq_1.
+
+3.3 Phase gate drive
+--------------------
+
+An and2_1 gave about 0.6 ns delay and 0.7 ns transition at ss_hot into the
+sense and decoder load. A nand2_1 and inv_4 pair gives 0.24 ns clock to RPH at
+ss_hot.

@@ -1,0 +1,132 @@
+HABIT VPP regulator, eight trim codes idle and under writes
+* ==============================================================================
+* vpp.sp  VPP code accuracy, steps and monotonicity
+* ==============================================================================
+
+.include cells/habit_vpp.spice
+
+.csparam vsup = {vdd}
+
+* ------------------------------------------------------------------------------
+* Supplies and bench levels
+* ------------------------------------------------------------------------------
+
+VDD    vdd    0      {vdd}
+VDD18  vdd18s 0      {vdd18}
+RVDD18 vdd18s vdd18  1
+VREFS  vrefs  0      {vref}
+RVREF  vrefs  vref   1k
+
+* static trim pins
+VT0    trim0s 0      0
+RT0    trim0s trim0  1k
+VT1    trim1s 0      0
+RT1    trim1s trim1  1k
+VT2    trim2s 0      0
+RT2    trim2s trim2  1k
+
+* ------------------------------------------------------------------------------
+* Regulator
+* ------------------------------------------------------------------------------
+
+XVPP   vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
+
+* ------------------------------------------------------------------------------
+* Row drivers and array as the VPP load
+* ------------------------------------------------------------------------------
+* Row 15 is written at 100 MHz while the burst runs, and every other select stays
+* low. All bitlines sit at VRD. VWSEL and IPRE are idle here and set for the burst
+* in the control block.
+* IPRE draws the average write current, 0.09 pC per cycle, during the operating
+* point and stops half a cycle before the first write returns its word line to
+* VPP, so that the burst starts on its own periodic state and needs no settling.
+
+VVRD   vrds   0      {vrd}
+RVRD   vrds   vrd    2
+VVBB   vbbs   0      {vbb}
+RVBB   vbbs   vbb    2
+VLOW   low    0      0
+VWSEL  wsels  0      pulse(0 0 0.5n 100p 100p 4.8n 10n)
+RWSEL  wsels  wsel15 1k
+IPRE   vpp    0      pwl(0 0 100p 0)
+
+XROW   low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low wsel15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ vpp vbb vrd vdd 0 habit_rowdrv
+XARR   wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd
++ vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd
++ vdd 0 habit_array
+
+* ------------------------------------------------------------------------------
+* Idle and write burst, code by code
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save vpp wwl15
+
+let idle_v  = vector(8)
+let avg_v   = vector(8)
+let low_v   = vector(8)
+let high_v  = vector(8)
+let wwl_low = vector(8)
+let target  = 1.2 + 0.04*vector(8)
+
+* each code idle, then one whole write cycle at 100 MHz
+let code = 0
+while code < 8
+  let level0 = vsup*(code - 2*floor(code/2))
+  let level1 = vsup*(floor(code/2) - 2*floor(code/4))
+  let level2 = vsup*floor(code/4)
+  alter vt0 = $&level0
+  alter vt1 = $&level1
+  alter vt2 = $&level2
+  alter @vwsel[pulse] = [ 0 0 0.5n 100p 100p 4.8n 10n ]
+  alter @ipre[pwl]    = [ 0 0 100p 0 ]
+  op
+  let idle_v[code] = v(vpp)
+  destroy
+
+  alter @vwsel[pulse] = [ 0 $&vsup 0.5n 100p 100p 4.8n 10n ]
+  alter @ipre[pwl]    = [ 0 9u 100p 0 ]
+  tran 0.2n 10.5n
+  meas tran vavg  avg v(vpp) from=0.5n to=10.5n
+  meas tran vlow  min v(vpp) from=0.5n to=10.5n
+  meas tran vhigh max v(vpp) from=0.5n to=10.5n
+  meas tran wlow  min v(wwl15) from=0.5n to=10.5n
+  let avg_v[code]   = vavg
+  let low_v[code]   = vlow
+  let high_v[code]  = vhigh
+  let wwl_low[code] = wlow
+  destroy
+  let code = code + 1
+end
+
+* figures, the worse of idle and writes; a write whose WWL stays above 0 V is missed
+let step_idle  = idle_v[1,7] - idle_v[0,6]
+let step_burst = avg_v[1,7]  - avg_v[0,6]
+let worst      = vector(7)
+let worst[0]   = vecmin(step_idle)
+let worst[1]   = vecmin(step_burst)
+let worst[2]   = vecmax(step_idle)
+let worst[3]   = vecmax(step_burst)
+let worst[4]   = vecmax(abs(idle_v - target))
+let worst[5]   = vecmax(abs(low_v - target))
+let worst[6]   = vecmax(abs(high_v - target))
+
+let step_min_mv        = 1e3*vecmin(worst[0,1])
+let step_max_mv        = 1e3*vecmax(worst[2,3])
+let error_max_mv       = 1e3*vecmax(worst[4,6])
+let nonmonotonic_steps = 7*mean(step_idle le 0) + 7*mean(step_burst le 0)
+let missed_writes      = 8*mean(wwl_low gt 0)
+echo "step_min_mv = $&step_min_mv"
+echo "step_max_mv = $&step_max_mv"
+echo "error_max_mv = $&error_max_mv"
+echo "nonmonotonic_steps = $&nonmonotonic_steps"
+echo "missed_writes = $&missed_writes"
+.endc
+.end

@@ -1,0 +1,83 @@
+HABIT VPP regulator start-up from a rail ramp, codes 0 and 7
+* ==============================================================================
+* vpp_start.sp  VPP settling after power-up
+* ==============================================================================
+
+.include cells/habit_vpp.spice
+
+.csparam vsup = {vdd}
+
+* ------------------------------------------------------------------------------
+* Supplies and bench levels
+* ------------------------------------------------------------------------------
+* VDD18 and VDD rise together from 0 in 1 us. VREF is a bench level and is present
+* from the start.
+
+VDD    vdd    0      pwl(0 0 1u {vdd})
+VDD18  vdd18s 0      pwl(0 0 1u {vdd18})
+RVDD18 vdd18s vdd18  1
+VREFS  vrefs  0      {vref}
+RVREF  vrefs  vref   1k
+
+* trim pins at ground for code 0, set to follow VDD for code 7
+VT     trims  0      pwl(0 0 1u 0)
+RT0    trims  trim0  1k
+RT1    trims  trim1  1k
+RT2    trims  trim2  1k
+
+* ------------------------------------------------------------------------------
+* Regulator
+* ------------------------------------------------------------------------------
+
+XVPP   vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
+
+* ------------------------------------------------------------------------------
+* Row drivers and array as the VPP load
+* ------------------------------------------------------------------------------
+* Every select stays low and all bitlines sit at VRD.
+
+VVRD   vrds   0      {vrd}
+RVRD   vrds   vrd    2
+VVBB   vbbs   0      {vbb}
+RVBB   vbbs   vbb    2
+VLOW   low    0      0
+
+XROW   low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ vpp vbb vrd vdd 0 habit_rowdrv
+XARR   wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd
++ vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd
++ vdd 0 habit_array
+
+* ------------------------------------------------------------------------------
+* Both codes from a dead start
+* ------------------------------------------------------------------------------
+* The settling time is the last instant at which VPP lies more than 45 mV from
+* its target. A run whose last point is still outside the band gets 1000 us.
+
+.control
+set num_threads=1
+save vpp
+
+let settle = vector(2)
+let n = 0
+foreach code 0 7
+  let level = vsup*$code/7
+  alter @vt[pwl] = [ 0 0 1u $&level ]
+  tran 20n 10u
+  let target  = 1.2 + 0.04*$code
+  let outside = abs(v(vpp) - target) gt 0.045
+  let last    = length(time) - 1
+  let settle[n] = vecmax(time*outside) + 1e-3*outside[last]
+  destroy
+  let n = n + 1
+end
+
+let settle_us = 1e6*vecmax(settle)
+echo "settle_us = $&settle_us"
+.endc
+.end
