@@ -131,10 +131,14 @@ CQ15  q15 0 10f
 * ------------------------------------------------------------------------------
 * Stored data
 * ------------------------------------------------------------------------------
-* Outputs start opposite to the value expected, so a read that does not happen
-* counts as an error.
+* Outputs and their latches start opposite to the value expected, so a read
+* that does not happen counts as an error.
 
 .ic v(q0)=0 v(q1)={vdd} v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
+.ic v(xsen.xs0.xla.qi)=0 v(xsen.xs0.xla.qb)={vdd} v(xsen.xs1.xla.qi)={vdd} v(xsen.xs1.xla.qb)=0 v(xsen.xs2.xla.qi)=0 v(xsen.xs2.xla.qb)={vdd} v(xsen.xs3.xla.qi)=0 v(xsen.xs3.xla.qb)={vdd}
+.ic v(xsen.xs4.xla.qi)=0 v(xsen.xs4.xla.qb)={vdd} v(xsen.xs5.xla.qi)=0 v(xsen.xs5.xla.qb)={vdd} v(xsen.xs6.xla.qi)=0 v(xsen.xs6.xla.qb)={vdd} v(xsen.xs7.xla.qi)=0 v(xsen.xs7.xla.qb)={vdd}
+.ic v(xsen.xs8.xla.qi)=0 v(xsen.xs8.xla.qb)={vdd} v(xsen.xs9.xla.qi)=0 v(xsen.xs9.xla.qb)={vdd} v(xsen.xs10.xla.qi)=0 v(xsen.xs10.xla.qb)={vdd} v(xsen.xs11.xla.qi)=0 v(xsen.xs11.xla.qb)={vdd}
+.ic v(xsen.xs12.xla.qi)=0 v(xsen.xs12.xla.qb)={vdd} v(xsen.xs13.xla.qi)=0 v(xsen.xs13.xla.qb)={vdd} v(xsen.xs14.xla.qi)=0 v(xsen.xs14.xla.qb)={vdd} v(xsen.xs15.xla.qi)=0 v(xsen.xs15.xla.qb)={vdd}
 .ic v(xarr.xr0.xc0.sn)={one_level}   v(xarr.xr0.xc1.sn)={zero_level}  v(xarr.xr0.xc2.sn)={one_level}
 .ic v(xarr.xr1.xc0.sn)={zero_level}  v(xarr.xr1.xc1.sn)={one_level}   v(xarr.xr1.xc2.sn)={one_level}
 .ic v(xarr.xr2.xc0.sn)={zero_level}  v(xarr.xr2.xc1.sn)={one_level}   v(xarr.xr2.xc2.sn)={one_level}
@@ -198,9 +202,11 @@ tran 20p 7n
 
 meas tran vrd_idle find v(vrd) at=$&tstart
 let rwl_mid  = 0.5*vrd_idle
+let rwl_high = 0.9*vrd_idle
 let rwl_low  = 0.1*vrd_idle
-meas tran trwl  when v(rwl0)=$&rwl_mid fall=1
-meas tran trwl9 when v(rwl0)=$&rwl_low  fall=1
+meas tran trwl   when v(rwl0)=$&rwl_mid  fall=1
+meas tran trwl90 when v(rwl0)=$&rwl_high fall=1
+meas tran trwl10 when v(rwl0)=$&rwl_low  fall=1
 let slowest = 0
 meas tran tq0 when v(q0)=$&vhalf rise=1
 let slowest = max(slowest, tq0)
@@ -235,7 +241,7 @@ let slowest = max(slowest, tq14)
 meas tran tq15 when v(q15)=$&vhalf rise=1
 let slowest = max(slowest, tq15)
 let tread_ns    = (slowest - trwl)*1e9
-let rwl_fall_ns = (trwl9 - trwl)*1e9
+let rwl_fall_ns = (trwl10 - trwl90)*1e9
 echo "tread_ns = $&tread_ns"
 echo "rwl_fall_ns = $&rwl_fall_ns"
 .endc

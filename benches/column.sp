@@ -158,10 +158,11 @@ CQ2   q2 0 10f
 * ------------------------------------------------------------------------------
 * Stored data
 * ------------------------------------------------------------------------------
-* Outputs start opposite to the value expected, so a read that does not happen
-* counts as an error.
+* Outputs and their latches start opposite to the value expected, so a read
+* that does not happen counts as an error.
 
 .ic v(q0)=0 v(q1)={vdd} v(q2)=0
+.ic v(xsen.xs0.xla.qi)=0 v(xsen.xs0.xla.qb)={vdd} v(xsen.xs1.xla.qi)={vdd} v(xsen.xs1.xla.qb)=0 v(xsen.xs2.xla.qi)=0 v(xsen.xs2.xla.qb)={vdd}
 .ic v(xarr.xr0.xc0.sn)={one_level}   v(xarr.xr0.xc1.sn)={zero_level}  v(xarr.xr0.xc2.sn)={one_level}
 .ic v(xarr.xr1.xc0.sn)={zero_level}  v(xarr.xr1.xc1.sn)={one_level}   v(xarr.xr1.xc2.sn)={one_level}
 .ic v(xarr.xr2.xc0.sn)={zero_level}  v(xarr.xr2.xc1.sn)={one_level}   v(xarr.xr2.xc2.sn)={one_level}
@@ -220,12 +221,12 @@ CQ2   q2 0 10f
 .control
 set num_threads=1
 let vhalf = 0.5*vsup
-let tdone = tstart + 3.9e-9
+let tdone = tstart + 5.5e-9
 let tdroop = tstart + 0.5e-9
 save v(q0) v(q1) v(q2) v(rph) v(rwl0) v(rwl1) v(rwl8) v(rwl15) v(rbl0) v(rbl1) v(rbl2) v(rblr)
 + v(xsen.sae) v(xsen.vclamp) v(xsen.xs0.sd) v(xsen.xs2.sd) v(xsen.sr) v(vrd)
 + i(vm0) i(vm1) i(vm2) i(vmr)
-tran 50p 5n
+tran 50p 7n
 
 * decision instant
 meas tran tsae when v(xsen.sae)=$&vhalf rise=1

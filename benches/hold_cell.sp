@@ -125,6 +125,7 @@ CQ1   q1 0 10f
 * shows. Outputs start opposite to the value expected.
 
 .ic v(q0)=0 v(q1)={vdd}
+.ic v(xsen.xs0.xla.qi)=0 v(xsen.xs0.xla.qb)={vdd} v(xsen.xs1.xla.qi)={vdd} v(xsen.xs1.xla.qb)=0
 .ic v(xarr.xr0.xc0.sn)=0.35 v(xarr.xr0.xc1.sn)={one_level}
 .ic v(xarr.xr0.xc2.sn)={one_level} v(xarr.xr0.xc3.sn)={one_level} v(xarr.xr0.xc4.sn)={one_level} v(xarr.xr0.xc5.sn)={one_level} v(xarr.xr0.xc6.sn)={one_level} v(xarr.xr0.xc7.sn)={one_level}
 .ic v(xarr.xr0.xc8.sn)={one_level} v(xarr.xr0.xc9.sn)={one_level} v(xarr.xr0.xc10.sn)={one_level} v(xarr.xr0.xc11.sn)={one_level} v(xarr.xr0.xc12.sn)={one_level} v(xarr.xr0.xc13.sn)={one_level}

@@ -59,6 +59,10 @@ CQ14  q14 0 10f
 CQ15  q15 0 10f
 
 .ic v(q0)={vdd} v(q1)=0 v(q2)={vdd} v(q3)=0 v(q4)={vdd} v(q5)=0 v(q6)={vdd} v(q7)=0 v(q8)={vdd} v(q9)=0 v(q10)={vdd} v(q11)=0 v(q12)={vdd} v(q13)=0 v(q14)={vdd} v(q15)=0
+.ic v(xmac.xsen.xs0.xla.qi)={vdd} v(xmac.xsen.xs0.xla.qb)=0 v(xmac.xsen.xs1.xla.qi)=0 v(xmac.xsen.xs1.xla.qb)={vdd} v(xmac.xsen.xs2.xla.qi)={vdd} v(xmac.xsen.xs2.xla.qb)=0 v(xmac.xsen.xs3.xla.qi)=0 v(xmac.xsen.xs3.xla.qb)={vdd}
+.ic v(xmac.xsen.xs4.xla.qi)={vdd} v(xmac.xsen.xs4.xla.qb)=0 v(xmac.xsen.xs5.xla.qi)=0 v(xmac.xsen.xs5.xla.qb)={vdd} v(xmac.xsen.xs6.xla.qi)={vdd} v(xmac.xsen.xs6.xla.qb)=0 v(xmac.xsen.xs7.xla.qi)=0 v(xmac.xsen.xs7.xla.qb)={vdd}
+.ic v(xmac.xsen.xs8.xla.qi)={vdd} v(xmac.xsen.xs8.xla.qb)=0 v(xmac.xsen.xs9.xla.qi)=0 v(xmac.xsen.xs9.xla.qb)={vdd} v(xmac.xsen.xs10.xla.qi)={vdd} v(xmac.xsen.xs10.xla.qb)=0 v(xmac.xsen.xs11.xla.qi)=0 v(xmac.xsen.xs11.xla.qb)={vdd}
+.ic v(xmac.xsen.xs12.xla.qi)={vdd} v(xmac.xsen.xs12.xla.qb)=0 v(xmac.xsen.xs13.xla.qi)=0 v(xmac.xsen.xs13.xla.qb)={vdd} v(xmac.xsen.xs14.xla.qi)={vdd} v(xmac.xsen.xs14.xla.qb)=0 v(xmac.xsen.xs15.xla.qi)=0 v(xmac.xsen.xs15.xla.qb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Initial array contents

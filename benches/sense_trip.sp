@@ -2,15 +2,18 @@ HABIT sense trip point against the reference current
 * ==============================================================================
 * sense_trip.sp  trip point of the sense amplifier against I_ref/2
 * ==============================================================================
-* Column 0 holds zeros and a bench current is drawn from its bitline in place of
-* a cell. A bisection finds the current at which Q0 turns to one, and the clamp
-* current at that point is compared with half the reference cell current.
+* Column 0 holds zeros, and a bench current ramped slowly from zero is drawn
+* from its bitline in place of a cell, while row 0 stays selected. The trip
+* point is the clamp current of column 0 at the instant its sense node crosses
+* the reference sense node, compared with half the reference clamp current at
+* the same instant.
 
 .include cells/habit_vpp.spice
 
 .param one_level  = {vdd}
 .param zero_level = 0.35
-.param inject     = 0
+.param inject     = 40u
+.param tramp      = 60n
 .param tread      = 1n
 .csparam vsup    = {vdd}
 .csparam tstart  = {tread}
@@ -37,7 +40,7 @@ VT2   trim2 0  {vdd}
 * Phases and address
 * ------------------------------------------------------------------------------
 
-VRPH  rphs  0  pwl(0 0 {tread} 0 {tread+100p} {vdd} {tread+5n} {vdd} {tread+5.1n} 0)
+VRPH  rphs  0  pwl(0 0 {tread} 0 {tread+100p} {vdd})
 RRPH  rphs  rph  200
 VWPH  wph   0  0
 VA0   a0    0  0
@@ -75,7 +78,7 @@ XARR  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 
 + vdd 0 habit_array
 
 VM0   rbl0  rbl0a 0
-IINJ  rbl0a 0     dc {inject}
+IINJ  rbl0a 0     pwl(0 0 {tread+3n} 0 {tread+3n+tramp} {inject})
 VM1   rbl1  rbl1a 0
 VM2   rbl2  rbl2a 0
 VMR   rblr  rblra 0
@@ -120,6 +123,7 @@ CQ0   q0 0 10f
 * ------------------------------------------------------------------------------
 
 .ic v(q0)=0
+.ic v(xsen.xs0.xla.qi)=0 v(xsen.xs0.xla.qb)={vdd}
 .ic v(xarr.xr0.xc0.sn)={zero_level} v(xarr.xr0.xcr.sn)={one_level}
 .ic v(xarr.xr1.xc0.sn)={zero_level} v(xarr.xr1.xcr.sn)={one_level}
 .ic v(xarr.xr2.xc0.sn)={zero_level} v(xarr.xr2.xcr.sn)={one_level}
@@ -137,32 +141,55 @@ CQ0   q0 0 10f
 .ic v(xarr.xr14.xc0.sn)={zero_level} v(xarr.xr14.xcr.sn)={one_level}
 .ic v(xarr.xr15.xc0.sn)={zero_level} v(xarr.xr15.xcr.sn)={one_level}
 
+* other columns hold zeros
+.ic v(xarr.xr0.xc1.sn)={zero_level} v(xarr.xr0.xc2.sn)={zero_level} v(xarr.xr0.xc3.sn)={zero_level} v(xarr.xr0.xc4.sn)={zero_level} v(xarr.xr0.xc5.sn)={zero_level} v(xarr.xr0.xc6.sn)={zero_level} v(xarr.xr0.xc7.sn)={zero_level} v(xarr.xr0.xc8.sn)={zero_level}
+.ic v(xarr.xr0.xc9.sn)={zero_level} v(xarr.xr0.xc10.sn)={zero_level} v(xarr.xr0.xc11.sn)={zero_level} v(xarr.xr0.xc12.sn)={zero_level} v(xarr.xr0.xc13.sn)={zero_level} v(xarr.xr0.xc14.sn)={zero_level} v(xarr.xr0.xc15.sn)={zero_level}
+.ic v(xarr.xr1.xc1.sn)={zero_level} v(xarr.xr1.xc2.sn)={zero_level} v(xarr.xr1.xc3.sn)={zero_level} v(xarr.xr1.xc4.sn)={zero_level} v(xarr.xr1.xc5.sn)={zero_level} v(xarr.xr1.xc6.sn)={zero_level} v(xarr.xr1.xc7.sn)={zero_level} v(xarr.xr1.xc8.sn)={zero_level}
+.ic v(xarr.xr1.xc9.sn)={zero_level} v(xarr.xr1.xc10.sn)={zero_level} v(xarr.xr1.xc11.sn)={zero_level} v(xarr.xr1.xc12.sn)={zero_level} v(xarr.xr1.xc13.sn)={zero_level} v(xarr.xr1.xc14.sn)={zero_level} v(xarr.xr1.xc15.sn)={zero_level}
+.ic v(xarr.xr2.xc1.sn)={zero_level} v(xarr.xr2.xc2.sn)={zero_level} v(xarr.xr2.xc3.sn)={zero_level} v(xarr.xr2.xc4.sn)={zero_level} v(xarr.xr2.xc5.sn)={zero_level} v(xarr.xr2.xc6.sn)={zero_level} v(xarr.xr2.xc7.sn)={zero_level} v(xarr.xr2.xc8.sn)={zero_level}
+.ic v(xarr.xr2.xc9.sn)={zero_level} v(xarr.xr2.xc10.sn)={zero_level} v(xarr.xr2.xc11.sn)={zero_level} v(xarr.xr2.xc12.sn)={zero_level} v(xarr.xr2.xc13.sn)={zero_level} v(xarr.xr2.xc14.sn)={zero_level} v(xarr.xr2.xc15.sn)={zero_level}
+.ic v(xarr.xr3.xc1.sn)={zero_level} v(xarr.xr3.xc2.sn)={zero_level} v(xarr.xr3.xc3.sn)={zero_level} v(xarr.xr3.xc4.sn)={zero_level} v(xarr.xr3.xc5.sn)={zero_level} v(xarr.xr3.xc6.sn)={zero_level} v(xarr.xr3.xc7.sn)={zero_level} v(xarr.xr3.xc8.sn)={zero_level}
+.ic v(xarr.xr3.xc9.sn)={zero_level} v(xarr.xr3.xc10.sn)={zero_level} v(xarr.xr3.xc11.sn)={zero_level} v(xarr.xr3.xc12.sn)={zero_level} v(xarr.xr3.xc13.sn)={zero_level} v(xarr.xr3.xc14.sn)={zero_level} v(xarr.xr3.xc15.sn)={zero_level}
+.ic v(xarr.xr4.xc1.sn)={zero_level} v(xarr.xr4.xc2.sn)={zero_level} v(xarr.xr4.xc3.sn)={zero_level} v(xarr.xr4.xc4.sn)={zero_level} v(xarr.xr4.xc5.sn)={zero_level} v(xarr.xr4.xc6.sn)={zero_level} v(xarr.xr4.xc7.sn)={zero_level} v(xarr.xr4.xc8.sn)={zero_level}
+.ic v(xarr.xr4.xc9.sn)={zero_level} v(xarr.xr4.xc10.sn)={zero_level} v(xarr.xr4.xc11.sn)={zero_level} v(xarr.xr4.xc12.sn)={zero_level} v(xarr.xr4.xc13.sn)={zero_level} v(xarr.xr4.xc14.sn)={zero_level} v(xarr.xr4.xc15.sn)={zero_level}
+.ic v(xarr.xr5.xc1.sn)={zero_level} v(xarr.xr5.xc2.sn)={zero_level} v(xarr.xr5.xc3.sn)={zero_level} v(xarr.xr5.xc4.sn)={zero_level} v(xarr.xr5.xc5.sn)={zero_level} v(xarr.xr5.xc6.sn)={zero_level} v(xarr.xr5.xc7.sn)={zero_level} v(xarr.xr5.xc8.sn)={zero_level}
+.ic v(xarr.xr5.xc9.sn)={zero_level} v(xarr.xr5.xc10.sn)={zero_level} v(xarr.xr5.xc11.sn)={zero_level} v(xarr.xr5.xc12.sn)={zero_level} v(xarr.xr5.xc13.sn)={zero_level} v(xarr.xr5.xc14.sn)={zero_level} v(xarr.xr5.xc15.sn)={zero_level}
+.ic v(xarr.xr6.xc1.sn)={zero_level} v(xarr.xr6.xc2.sn)={zero_level} v(xarr.xr6.xc3.sn)={zero_level} v(xarr.xr6.xc4.sn)={zero_level} v(xarr.xr6.xc5.sn)={zero_level} v(xarr.xr6.xc6.sn)={zero_level} v(xarr.xr6.xc7.sn)={zero_level} v(xarr.xr6.xc8.sn)={zero_level}
+.ic v(xarr.xr6.xc9.sn)={zero_level} v(xarr.xr6.xc10.sn)={zero_level} v(xarr.xr6.xc11.sn)={zero_level} v(xarr.xr6.xc12.sn)={zero_level} v(xarr.xr6.xc13.sn)={zero_level} v(xarr.xr6.xc14.sn)={zero_level} v(xarr.xr6.xc15.sn)={zero_level}
+.ic v(xarr.xr7.xc1.sn)={zero_level} v(xarr.xr7.xc2.sn)={zero_level} v(xarr.xr7.xc3.sn)={zero_level} v(xarr.xr7.xc4.sn)={zero_level} v(xarr.xr7.xc5.sn)={zero_level} v(xarr.xr7.xc6.sn)={zero_level} v(xarr.xr7.xc7.sn)={zero_level} v(xarr.xr7.xc8.sn)={zero_level}
+.ic v(xarr.xr7.xc9.sn)={zero_level} v(xarr.xr7.xc10.sn)={zero_level} v(xarr.xr7.xc11.sn)={zero_level} v(xarr.xr7.xc12.sn)={zero_level} v(xarr.xr7.xc13.sn)={zero_level} v(xarr.xr7.xc14.sn)={zero_level} v(xarr.xr7.xc15.sn)={zero_level}
+.ic v(xarr.xr8.xc1.sn)={zero_level} v(xarr.xr8.xc2.sn)={zero_level} v(xarr.xr8.xc3.sn)={zero_level} v(xarr.xr8.xc4.sn)={zero_level} v(xarr.xr8.xc5.sn)={zero_level} v(xarr.xr8.xc6.sn)={zero_level} v(xarr.xr8.xc7.sn)={zero_level} v(xarr.xr8.xc8.sn)={zero_level}
+.ic v(xarr.xr8.xc9.sn)={zero_level} v(xarr.xr8.xc10.sn)={zero_level} v(xarr.xr8.xc11.sn)={zero_level} v(xarr.xr8.xc12.sn)={zero_level} v(xarr.xr8.xc13.sn)={zero_level} v(xarr.xr8.xc14.sn)={zero_level} v(xarr.xr8.xc15.sn)={zero_level}
+.ic v(xarr.xr9.xc1.sn)={zero_level} v(xarr.xr9.xc2.sn)={zero_level} v(xarr.xr9.xc3.sn)={zero_level} v(xarr.xr9.xc4.sn)={zero_level} v(xarr.xr9.xc5.sn)={zero_level} v(xarr.xr9.xc6.sn)={zero_level} v(xarr.xr9.xc7.sn)={zero_level} v(xarr.xr9.xc8.sn)={zero_level}
+.ic v(xarr.xr9.xc9.sn)={zero_level} v(xarr.xr9.xc10.sn)={zero_level} v(xarr.xr9.xc11.sn)={zero_level} v(xarr.xr9.xc12.sn)={zero_level} v(xarr.xr9.xc13.sn)={zero_level} v(xarr.xr9.xc14.sn)={zero_level} v(xarr.xr9.xc15.sn)={zero_level}
+.ic v(xarr.xr10.xc1.sn)={zero_level} v(xarr.xr10.xc2.sn)={zero_level} v(xarr.xr10.xc3.sn)={zero_level} v(xarr.xr10.xc4.sn)={zero_level} v(xarr.xr10.xc5.sn)={zero_level} v(xarr.xr10.xc6.sn)={zero_level} v(xarr.xr10.xc7.sn)={zero_level} v(xarr.xr10.xc8.sn)={zero_level}
+.ic v(xarr.xr10.xc9.sn)={zero_level} v(xarr.xr10.xc10.sn)={zero_level} v(xarr.xr10.xc11.sn)={zero_level} v(xarr.xr10.xc12.sn)={zero_level} v(xarr.xr10.xc13.sn)={zero_level} v(xarr.xr10.xc14.sn)={zero_level} v(xarr.xr10.xc15.sn)={zero_level}
+.ic v(xarr.xr11.xc1.sn)={zero_level} v(xarr.xr11.xc2.sn)={zero_level} v(xarr.xr11.xc3.sn)={zero_level} v(xarr.xr11.xc4.sn)={zero_level} v(xarr.xr11.xc5.sn)={zero_level} v(xarr.xr11.xc6.sn)={zero_level} v(xarr.xr11.xc7.sn)={zero_level} v(xarr.xr11.xc8.sn)={zero_level}
+.ic v(xarr.xr11.xc9.sn)={zero_level} v(xarr.xr11.xc10.sn)={zero_level} v(xarr.xr11.xc11.sn)={zero_level} v(xarr.xr11.xc12.sn)={zero_level} v(xarr.xr11.xc13.sn)={zero_level} v(xarr.xr11.xc14.sn)={zero_level} v(xarr.xr11.xc15.sn)={zero_level}
+.ic v(xarr.xr12.xc1.sn)={zero_level} v(xarr.xr12.xc2.sn)={zero_level} v(xarr.xr12.xc3.sn)={zero_level} v(xarr.xr12.xc4.sn)={zero_level} v(xarr.xr12.xc5.sn)={zero_level} v(xarr.xr12.xc6.sn)={zero_level} v(xarr.xr12.xc7.sn)={zero_level} v(xarr.xr12.xc8.sn)={zero_level}
+.ic v(xarr.xr12.xc9.sn)={zero_level} v(xarr.xr12.xc10.sn)={zero_level} v(xarr.xr12.xc11.sn)={zero_level} v(xarr.xr12.xc12.sn)={zero_level} v(xarr.xr12.xc13.sn)={zero_level} v(xarr.xr12.xc14.sn)={zero_level} v(xarr.xr12.xc15.sn)={zero_level}
+.ic v(xarr.xr13.xc1.sn)={zero_level} v(xarr.xr13.xc2.sn)={zero_level} v(xarr.xr13.xc3.sn)={zero_level} v(xarr.xr13.xc4.sn)={zero_level} v(xarr.xr13.xc5.sn)={zero_level} v(xarr.xr13.xc6.sn)={zero_level} v(xarr.xr13.xc7.sn)={zero_level} v(xarr.xr13.xc8.sn)={zero_level}
+.ic v(xarr.xr13.xc9.sn)={zero_level} v(xarr.xr13.xc10.sn)={zero_level} v(xarr.xr13.xc11.sn)={zero_level} v(xarr.xr13.xc12.sn)={zero_level} v(xarr.xr13.xc13.sn)={zero_level} v(xarr.xr13.xc14.sn)={zero_level} v(xarr.xr13.xc15.sn)={zero_level}
+.ic v(xarr.xr14.xc1.sn)={zero_level} v(xarr.xr14.xc2.sn)={zero_level} v(xarr.xr14.xc3.sn)={zero_level} v(xarr.xr14.xc4.sn)={zero_level} v(xarr.xr14.xc5.sn)={zero_level} v(xarr.xr14.xc6.sn)={zero_level} v(xarr.xr14.xc7.sn)={zero_level} v(xarr.xr14.xc8.sn)={zero_level}
+.ic v(xarr.xr14.xc9.sn)={zero_level} v(xarr.xr14.xc10.sn)={zero_level} v(xarr.xr14.xc11.sn)={zero_level} v(xarr.xr14.xc12.sn)={zero_level} v(xarr.xr14.xc13.sn)={zero_level} v(xarr.xr14.xc14.sn)={zero_level} v(xarr.xr14.xc15.sn)={zero_level}
+.ic v(xarr.xr15.xc1.sn)={zero_level} v(xarr.xr15.xc2.sn)={zero_level} v(xarr.xr15.xc3.sn)={zero_level} v(xarr.xr15.xc4.sn)={zero_level} v(xarr.xr15.xc5.sn)={zero_level} v(xarr.xr15.xc6.sn)={zero_level} v(xarr.xr15.xc7.sn)={zero_level} v(xarr.xr15.xc8.sn)={zero_level}
+.ic v(xarr.xr15.xc9.sn)={zero_level} v(xarr.xr15.xc10.sn)={zero_level} v(xarr.xr15.xc11.sn)={zero_level} v(xarr.xr15.xc12.sn)={zero_level} v(xarr.xr15.xc13.sn)={zero_level} v(xarr.xr15.xc14.sn)={zero_level} v(xarr.xr15.xc15.sn)={zero_level}
+
 * ------------------------------------------------------------------------------
-* Bisection
+* Sweep
 * ------------------------------------------------------------------------------
 
 .control
 set num_threads=1
-let vhalf = 0.5*vsup
-let tdone = tstart + 4.9e-9
-let tdroop = tstart + 0.5e-9
-save v(q0) v(xsen.sae) i(vm0) i(vmr)
-set low  = 0
-set high = 80e-6
-repeat 9
-  let middle = ($low + $high)/2
-  alter iinj dc = $&middle
-  tran 20p 7n
-  meas tran tsae    when v(xsen.sae)=$&vhalf rise=1
-  meas tran isensed find i(vm0) when v(xsen.sae)=$&vhalf rise=1
-  meas tran iref    find i(vmr) when v(xsen.sae)=$&vhalf rise=1
-  meas tran qend    find v(q0) at=$&tdone
-  if qend gt vhalf
-    set high = "$&middle"
-  else
-    set low = "$&middle"
-  end
-end
+save v(xsen.xs0.sd) v(xsen.sr) i(vm0) i(vmr)
+let tstop = tstart + 3e-9 + 61e-9
+tran 100p $&tstop
+
+let tramp0 = tstart + 3e-9
+meas tran tcross  when v(xsen.xs0.sd)=v(xsen.sr) td=$&tramp0 cross=1
+meas tran isensed find i(vm0) at=tcross
+meas tran iref    find i(vmr) at=tcross
+
 let trip_ratio     = isensed/(iref/2)
 let trip_error_pct = abs(trip_ratio - 1)*100
 let trip_ua        = isensed*1e6

@@ -21,8 +21,9 @@ XR2P RDRV  RSB   VDD   VDD  sg13_lv_pmos w=6u    l=0.13u ng=2  as=2.04p  ad=1.14
 * read word-line output
 * The pull-up has only 0.6 V of gate drive. Its n-well sits at VRD to remove the
 * body effect, and its width is set by the sneak current of a deselected row.
-* 24 um: holds a deselected RWL within 10 mV of VRD at 10 uA, ss_cold
-XRP  RWL   RDRV  VRD   VRD  sg13_lv_pmos w=24u   l=0.13u ng=12 as=5.16p  ad=4.56p  ps=33.16u pd=28.56u
+* 36 um: holds a deselected RWL within 10 mV of VRD while fifteen columns read
+* ones at ss_cold (24 um gave 13.6 mV)
+XRP  RWL   RDRV  VRD   VRD  sg13_lv_pmos w=36u   l=0.13u ng=18 as=7.74p  ad=6.84p  ps=49.7u  pd=42.8u
 * 16 um: about 60 ohm at ss_hot, 30 mV at 0.5 mA of read current
 XRN  RWL   RDRV  VSS   VSS  sg13_lv_nmos w=16u   l=0.13u ng=8  as=3.64p  ad=3.04p  ps=23.64u pd=19.04u
 

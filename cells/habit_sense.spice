@@ -13,11 +13,15 @@
 * before its kickback can reach the reference node
 XKP  GP   SAE  INP  VDD sg13_lv_pmos w=0.5u  l=0.13u
 XKN  GN   SAE  INN  VDD sg13_lv_pmos w=0.5u  l=0.13u
+* hold capacitors: the sampled gates would otherwise follow the tail down by
+* 0.55 V when SAE rises, and the latch would regenerate slowly
+XCP  VSS  GP   VSS  VSS sg13_lv_nmos w=0.5u  l=0.8u
+XCN  VSS  GN   VSS  VSS sg13_lv_nmos w=0.5u  l=0.8u
 * tail
 XT   TAIL SAE  VSS  VSS sg13_lv_nmos w=2u    l=0.13u
-* input pair: 0.45 um2 each for offset, small enough not to slow the reference node
-XIP  XP   GP   TAIL VSS sg13_lv_nmos w=1.5u  l=0.3u
-XIN  XN   GN   TAIL VSS sg13_lv_nmos w=1.5u  l=0.3u
+* input pair: 0.2 um2 each, small enough not to slow the reference node
+XIP  XP   GP   TAIL VSS sg13_lv_nmos w=0.8u  l=0.25u
+XIN  XN   GN   TAIL VSS sg13_lv_nmos w=0.8u  l=0.25u
 * regeneration
 XNP  OUTN OUTP XP   VSS sg13_lv_nmos w=1u    l=0.13u
 XNN  OUTP OUTN XN   VSS sg13_lv_nmos w=1u    l=0.13u

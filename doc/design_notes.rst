@@ -68,6 +68,25 @@ at VRD while RPH is low, where the clamp carries no current. The storage nodes
 float in the same way, so every whole-macro bench starts them from .ic values,
 opposite to the data first written.
 
+1.7 Sampled latch inputs followed the tail
+------------------------------------------
+
+With the input switches of 1.3 open, each sampled gate was held only by its
+own capacitance. When SAE turned the tail on, the tail node fell by about
+0.5 V and took the gates with it through the gate-source capacitance, to
+about 0.4 V at ss_hot. The input pair then barely conducted, the latch took
+1.3 ns to regenerate, and read access was 4.53 ns at ss_hot. A 0.4 um2 MOS
+capacitor now holds each sampled gate, and the input pair was reduced to
+0.8 um / 0.25 um so that sixteen latches do not slow the reference node.
+Access is 3.66 ns at ss_hot.
+
+1.8 Deselected word lines drooped at ss_cold
+--------------------------------------------
+
+With a 24 um RWL pull-up, the deselected word lines drooped 13.6 mV below VRD
+at ss_cold while thirteen columns and the reference read ones, against 10 mV
+allowed. The pull-up is now 36 um.
+
 2. Row decoder, row drivers and write drivers
 =============================================
 
@@ -136,3 +155,44 @@ reset latch, which maps to dllrq_1.
 An and2_1 gave about 0.6 ns delay and 0.7 ns transition at ss_hot into the
 sense and decoder load. A nand2_1 and inv_4 pair gives 0.24 ns clock to RPH at
 ss_hot.
+
+4. VPP regulator
+================
+
+4.1 Loop gain and accuracy
+--------------------------
+
+The pass stage alone has a DC gain of 25 to 35 (its transconductance times the
+divider resistance), and the OTA output must move from 0.24 V at ss_cold to
+0.92 V at ff_hot. The OTA therefore needs a DC gain of about 25 to keep every
+code within 45 mV, which puts the loop gain near 1000, far above the planned
+40 to 100. On 10 pF a plain OTA would then cross over near 100 MHz. A lag
+network on the OTA output (90 kohm of rppd in series with 1.8 pF of cap_cmim)
+keeps the full gain at DC and cuts the OTA gain to about 2 above 1 MHz, so the
+loop crosses over at 2 to 6 MHz.
+
+4.2 Slow load recovery
+----------------------
+
+A 4 um input pair at 0.5 uA per side sat in moderate inversion and gave
+14 uS, so the crossover was 1.3 to 3.4 MHz and a 10 uA load step drooped VPP
+by 44 mV. A 20 um pair at 1.2 uA per side, 90 kohm in the lag network and an
+8 uA follower bring the droop to 25 to 34 mV.
+
+4.3 Accuracy at ss_cold
+-----------------------
+
+After the pass device and follower were reduced, code 7 at ss_cold drifted
+-28 mV at 10 uA of load and -60 mV at 40 uA. The OTA output had fallen to
+0.18 V while its mirror balanced at 0.92 V. An 8 um / 2 um mirror (balance
+about 0.55 V), a 40 um follower and a 160 um pass device bring the worst
+error to 8 mV.
+
+4.4 Power-up overshoot (open)
+-----------------------------
+
+The OTA regulates only once VDD18 reaches about 1.5 V. With a 1 us supply
+ramp VPP follows VDD18 up to 1.79 V at tt and 1.88 V at ff_hot for 0.3 to
+0.4 us, so every write PMOS gate briefly sees more than its 1.6 V rating; a
+10 us ramp still overshoots by about 120 mV at code 7. The vpp_start row
+passes. A soft start, or a supply ramp rate in the datasheet, is still needed.

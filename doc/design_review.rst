@@ -72,13 +72,17 @@ The table lists the findings in the order of the review.
      - The write PMOS n-well is at VDD and reference gates follow the row WWL.
        A write of a one at 1.32 V still puts 1.62 V across the gate for the
        write pulse, which the specification's VDD and VBB set.
-     - not yet covered: the overstress count of the pattern bench at ff_hot
-       is on the pending list
+     - soa bench at ff_hot, trim code 7: every device against its model-card
+       rating in the idle, read and write states of the whole macro (project
+       rows soa_idle and soa_read). The held write state shows the 1.62 V of
+       the write PMOS writing a one, and the level-shifter hv devices exceed
+       the hv cards' 1.6 V drain-to-bulk value (design notes 2.5); both are
+       printed and gate nothing.
    * - R7
      - tt, ones everywhere but one zero, that row read. Soft deselected RWLs
        droop and the unselected ones of the zero column conduct.
      - medium
-     - The RWL pull-up PMOS has its n-well at VRD and is 24 um wide. The
+     - The RWL pull-up PMOS has its n-well at VRD and is 36 um wide. The
        storage device is narrow and long (0.3 um / 1.0 um).
      - disturb bench at tt and ff_hot (project row disturb); column bench
        prints the RWL droop (project row rwl_droop)
