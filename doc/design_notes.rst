@@ -73,14 +73,43 @@ opposite to the data first written.
 
 With the input switches of 1.3 open, each sampled gate was held only by its
 own capacitance. When SAE turned the tail on, the tail node fell by about
-0.5 V and took the gates with it through the gate-source capacitance, to
-about 0.4 V at ss_hot. The input pair then barely conducted, the latch took
-1.3 ns to regenerate, and read access was 4.53 ns at ss_hot. A 0.4 um2 MOS
-capacitor now holds each sampled gate, and the input pair was reduced to
-0.8 um / 0.25 um so that sixteen latches do not slow the reference node.
-Access is 3.66 ns at ss_hot.
+0.5 V and took the gates with it, to about 0.4 V at ss_hot. The input pair
+then barely conducted, the latch took 1.3 ns to regenerate, and read access
+was 4.53 ns at ss_hot. MOS hold capacitors on the sampled gates brought it to
+3.66 ns.
 
-1.8 Deselected word lines drooped at ss_cold
+1.8 Switch feedthrough lifted the shared reference
+--------------------------------------------------
+
+The checkerboard through the whole macro then failed at tt with 178 of 512
+bits wrong, mostly zeros read as ones. The cell currents were right (a zero
+1.2 uA, a one 21.6 uA, the reference 22.5 uA), but when SAE opened the sixteen
+input switches their charge lifted the reference sense node by 37 mV, against
+a zero margin of about 20 mV. Half-size dummy switches on SAEB took back too
+much charge too early and turned ones into zeros. A resistively loaded
+preamplifier in front of each StrongARM latch still failed: the latch's
+falling drains pulled its own faster input down through the gate-drain
+capacitance and reversed decisions of 90 mV. The clocked latch was then
+replaced by two static stages per column, an NMOS pair on I_b with 21 kohm
+rppd loads and an NMOS pair with a PMOS mirror load, which run from one delay
+stage after RPH until after SAE falls, and an output latch that is open while
+SAE is high. Nothing clocked loads the reference node now. The first version
+of the second stage had its pair in triode under a 1 um mirror and swung only
+0.1 V; a 4 um / 0.5 um mirror and 0.27 V of preamplifier drop give it full
+swing. Read access is 3.38 ns at ss_hot.
+
+1.9 The bias line moved at every read
+-------------------------------------
+
+The nineteen I_b sink drains jump from ground to the bitline level when a
+read starts, and their gate-drain capacitance lifted VBN by 80 mV, from which
+it took tens of nanoseconds to recover. I_b was therefore larger during reads
+than its 16 uA design value and drifted from read to read. A 100 um2 MOS
+capacitor now holds VBN, and the rppd of the bias branch was shortened so that
+I_b is about 25 uA. The replica rppd was shortened with it, to keep its current
+density near 0.85 of the column's.
+
+1.10 Deselected word lines drooped at ss_cold
 --------------------------------------------
 
 With a 24 um RWL pull-up, the deselected word lines drooped 13.6 mV below VRD
