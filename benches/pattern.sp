@@ -130,7 +130,9 @@ CQ15  q15 0 10f
 * sparse LU of the array matrix: KLU factors it in a fraction of the default's time
 .options klu
 
-* a logic-level check, so the tolerance of the analog benches is not needed
+* a logic-level check, so the tolerance of the analog benches is not needed;
+* the 0.1 ns step limit is what keeps it right: with 0.5 ns the integrator
+* stepped over the StrongARM regeneration and latched wrong decisions
 .options reltol=2e-3
 .nodeset v(xmac.xrow.x0.lsx)={vbb+1.66} v(xmac.xrow.x0.lsy)={vbb} v(xmac.xrow.x0.lsb)={vbb} v(xmac.xrow.x0.wsb)={vdd} v(xmac.xrow.x0.rsb)={vdd} v(xmac.xrow.x0.rdrv)=0
 .nodeset v(xmac.xrow.x1.lsx)={vbb+1.66} v(xmac.xrow.x1.lsy)={vbb} v(xmac.xrow.x1.lsb)={vbb} v(xmac.xrow.x1.wsb)={vdd} v(xmac.xrow.x1.rsb)={vdd} v(xmac.xrow.x1.rdrv)=0
@@ -158,7 +160,7 @@ CQ15  q15 0 10f
 set num_threads=1
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vpp
 let tstop = first + 64*cycle
-tran 250p $&tstop 0 0.5n
+tran 100p $&tstop 0 0.1n
 
 let errors  = 0
 let checked = 0

@@ -131,7 +131,7 @@ CQ15  q15 0 10f
 .options klu
 
 * power is an average over many edges, so the tolerance of the analog benches
-* is not needed
+* is not needed; the 0.1 ns step limit keeps the sense decisions right
 .options reltol=2e-3
 .nodeset v(xmac.xrow.x0.lsx)={vbb+1.66} v(xmac.xrow.x0.lsy)={vbb} v(xmac.xrow.x0.lsb)={vbb} v(xmac.xrow.x0.wsb)={vdd} v(xmac.xrow.x0.rsb)={vdd} v(xmac.xrow.x0.rdrv)=0
 .nodeset v(xmac.xrow.x1.lsx)={vbb+1.66} v(xmac.xrow.x1.lsy)={vbb} v(xmac.xrow.x1.lsb)={vbb} v(xmac.xrow.x1.wsb)={vdd} v(xmac.xrow.x1.rsb)={vdd} v(xmac.xrow.x1.rdrv)=0
@@ -161,7 +161,7 @@ save vdd vdd18 vrds vbbs vrefs clk_s rst_s ce_s we_s a0_s a1_s a2_s a3_s d0_s d1
 + i(vdd) i(vdd18) i(vrds) i(vbbs) i(vrefs) i(vclks) i(vrsts) i(vces) i(vwes) i(va0s) i(va1s) i(va2s) i(va3s)
 + i(vd0s) i(vd1s) i(vd2s) i(vd3s) i(vd4s) i(vd5s) i(vd6s) i(vd7s) i(vd8s) i(vd9s) i(vd10s) i(vd11s) i(vd12s) i(vd13s) i(vd14s) i(vd15s)
 let tstop = first + 32*cycle
-tran 250p $&tstop 0 0.5n
+tran 100p $&tstop 0 0.1n
 
 * delivered power of each source, averaged over the 32 cycles
 let p_vdd   = -v(vdd)*i(vdd)

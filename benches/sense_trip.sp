@@ -78,7 +78,7 @@ XARR  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 
 + vdd 0 habit_array
 
 VM0   rbl0  rbl0a 0
-IINJ  rbl0a 0     pwl(0 0 {tread+3n} 0 {tread+3n+tramp} {inject})
+IINJ  rbl0a 0     pwl(0 0 {tread+8n} 0 {tread+8n+tramp} {inject})
 VM1   rbl1  rbl1a 0
 VM2   rbl2  rbl2a 0
 VMR   rblr  rblra 0
@@ -182,10 +182,10 @@ CQ0   q0 0 10f
 .control
 set num_threads=1
 save v(xsen.xs0.sd) v(xsen.sr) i(vm0) i(vmr)
-let tstop = tstart + 3e-9 + 61e-9
+let tstop = tstart + 8e-9 + 61e-9
 tran 100p $&tstop
 
-let tramp0 = tstart + 3e-9
+let tramp0 = tstart + 8e-9
 meas tran tcross  when v(xsen.xs0.sd)=v(xsen.sr) td=$&tramp0 cross=1
 meas tran isensed find i(vm0) at=tcross
 meas tran iref    find i(vmr) at=tcross

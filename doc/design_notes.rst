@@ -86,17 +86,15 @@ bits wrong, mostly zeros read as ones. The cell currents were right (a zero
 1.2 uA, a one 21.6 uA, the reference 22.5 uA), but when SAE opened the sixteen
 input switches their charge lifted the reference sense node by 37 mV, against
 a zero margin of about 20 mV. Half-size dummy switches on SAEB took back too
-much charge too early and turned ones into zeros. A resistively loaded
+much charge too early and turned ones into zeros. One resistively loaded
 preamplifier in front of each StrongARM latch still failed: the latch's
 falling drains pulled its own faster input down through the gate-drain
-capacitance and reversed decisions of 90 mV. The clocked latch was then
-replaced by two static stages per column, an NMOS pair on I_b with 21 kohm
-rppd loads and an NMOS pair with a PMOS mirror load, which run from one delay
-stage after RPH until after SAE falls, and an output latch that is open while
-SAE is high. Nothing clocked loads the reference node now. The first version
-of the second stage had its pair in triode under a 1 um mirror and swung only
-0.1 V; a 4 um / 0.5 um mirror and 0.27 V of preamplifier drop give it full
-swing. Read access is 3.38 ns at ss_hot.
+capacitance and reversed decisions of 90 mV. Each column now has two static
+NMOS stages with rppd loads (21 kohm on I_b, then 30 kohm on half of I_b),
+which run from one delay stage after RPH, so nothing clocked loads the shared
+reference node. A 10 fF MOS capacitor on each latch input keeps the kickback
+of the StrongARM off the second stage. The column bench reads all three cases
+at tt with a 5.6 uA margin, and read access is 3.55 ns at ss_hot.
 
 1.9 The bias line moved at every read
 -------------------------------------
@@ -115,6 +113,24 @@ density near 0.85 of the column's.
 With a 24 um RWL pull-up, the deselected word lines drooped 13.6 mV below VRD
 at ss_cold while thirteen columns and the reference read ones, against 10 mV
 allowed. The pull-up is now 36 um.
+
+1.11 Wrong decisions from too long a time step
+----------------------------------------------
+
+With 1.8 in place, the checkerboard through the whole macro still read 105 of
+512 bits wrong at tt, while the column bench read every case right. A short
+run of eight cycles read 8 of 64 bits wrong with a 0.5 ns step limit and none
+with 0.1 ns, at the same tolerance; with 0.5 ns the integrator stepped across
+the StrongARM regeneration and kept the wrong side. The whole-macro benches
+now run with a 0.1 ns step limit, which costs about 15 % more time.
+
+1.12 Sense trip measured before the reference had settled
+---------------------------------------------------------
+
+The sense_trip bench read a 51 % trip error at ss_hot. Its current ramp
+started 3 ns after RPH, when the reference bitline was still charging and
+carried 5.2 uA of its settled 10.5 uA, so the sense nodes crossed during
+settling. The ramp now starts 8 ns after RPH, and the error at ss_hot is 3.1 %.
 
 2. Row decoder, row drivers and write drivers
 =============================================
