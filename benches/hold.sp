@@ -132,7 +132,9 @@ CQ15  q15 0 10f
 * sparse LU of the array matrix: KLU factors it in a fraction of the default's time
 .options klu
 
-* a logic-level check, so the tolerance of the analog benches is not needed
+* a logic-level check, so the tolerance of the analog benches is not needed;
+* the 1 ns step limit keeps the 20 us hold affordable, and the pacing source of
+* the inputs brings the reads after it down to 0.1 ns steps, as in pattern
 .options reltol=2e-3
 .nodeset v(xmac.xrow.x0.lsx)={vbb+1.66} v(xmac.xrow.x0.lsy)={vbb} v(xmac.xrow.x0.lsb)={vbb} v(xmac.xrow.x0.wsb)={vdd} v(xmac.xrow.x0.rsb)={vdd} v(xmac.xrow.x0.rdrv)=0
 .nodeset v(xmac.xrow.x1.lsx)={vbb+1.66} v(xmac.xrow.x1.lsy)={vbb} v(xmac.xrow.x1.lsb)={vbb} v(xmac.xrow.x1.wsb)={vdd} v(xmac.xrow.x1.rsb)={vdd} v(xmac.xrow.x1.rdrv)=0
@@ -160,7 +162,7 @@ CQ15  q15 0 10f
 set num_threads=1
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vpp
 let tstop = first + 32*cycle + stop
-tran 250p $&tstop 0 20n
+tran 250p $&tstop 0 1n
 
 let errors  = 0
 let checked = 0

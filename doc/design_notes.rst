@@ -132,6 +132,32 @@ started 3 ns after RPH, when the reference bitline was still charging and
 carried 5.2 uA of its settled 10.5 uA, so the sense nodes crossed during
 settling. The ramp now starts 8 ns after RPH, and the error at ss_hot is 3.1 %.
 
+1.13 Sense offset under mismatch
+--------------------------------
+
+Row column_mismatch is still missed; these are its attempts, each with 40
+mismatch samples of the column bench.
+
+1. A StrongARM latch sampling both sense nodes through switches: 13 of 40
+   samples misread at ss_hot.
+2. One resistively loaded preamplifier in front of the latch: 4 of 40.
+3. Two static preamplifier stages (1.8): none of 40 at ss_cold, and 1 of 40
+   at ss_hot and at ff_hot. Both misses are sample 12, a one among ones read
+   as a zero with margins of 3.2 uA (ss_hot) and 5.3 uA (ff_hot).
+4. A first-stage pair of 2 um2 in place of 0.5 um2: at ss_hot the sixteen
+   larger gates slowed the shared reference node, and the fourteen ones among
+   ones of the access bench read as zeros. Reverted.
+5. Loads of 1 um in place of 2 um, for twice the transresistance: a one
+   among zeros then pulled its sense node to 0.32 V at ss_hot, the clamps
+   left saturation and every column bench case failed. Reverted.
+
+The sense node moves only about 2.2 mV per uA (ff_hot), because the triode
+load must leave headroom at 1.08 V, so the offset of the first pair refers to
+several microamperes. The same offset misreads one of 40 samples of the
+hold_cell bench at ff_hot (sample 29, a held one 5.1 uA above the trip point).
+A higher transresistance at the sense node, or a reference buffered for each
+group of columns, is the way left; neither is in the first cut.
+
 2. Row decoder, row drivers and write drivers
 =============================================
 

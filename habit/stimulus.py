@@ -12,6 +12,7 @@ START_NS  = 20.0
 SETTLE_NS = 1.0
 EDGE_NS   = 0.1
 RESET_NS  = 5.0
+PACE_NS   = 0.1
 ROWS      = 16
 COLUMNS   = 16
 
@@ -160,6 +161,13 @@ def format_points(points):
     return "\n+ ".join(" ".join(text[index:index + 8]) for index in range(0, len(text), 8))
 
 
+def pacing_points(edges, resume):
+    """Corners every PACE_NS over the cycles after the stop, alternating 0 and 1 mV."""
+    start = edges[resume] - 1.0
+    count = int(round((edges[-1] + PERIOD_NS - start) / PACE_NS))
+    return [(start + index * PACE_NS, index % 2) for index in range(count + 1)]
+
+
 def deck_lines(name, cycles, resume=None, stop_ns=0.0):
     """SPICE lines of the clock, reset and input sources of a sequence."""
     edges = edge_times(len(cycles), resume, stop_ns)
@@ -183,6 +191,17 @@ def deck_lines(name, cycles, resume=None, stop_ns=0.0):
         source = pin.lower()
         lines.append(f"V{pin}S {source}_s 0 pwl({format_points(pwl(values, edges))})")
         lines.append(f"R{pin}  {source}_s {source} 200")
+    if resume is not None:
+        text = [f"{time:.6g}n {level}m" for time, level in pacing_points(edges, resume)]
+        corners = "\n+ ".join(" ".join(text[index:index + 8]) for index in range(0, len(text), 8))
+        lines += [
+            "",
+            "* Step pacing: every corner of this source is a time point, so the reads after",
+            f"* the stop are taken in steps of {PACE_NS:g} ns while the hold runs at the deck's",
+            "* own step limit. It drives nothing of the macro.",
+            f"VPACE pace 0 pwl({corners})",
+            "RPACE pace 0 1meg",
+        ]
     return "\n".join(lines) + "\n"
 
 

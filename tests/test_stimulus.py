@@ -93,3 +93,16 @@ def test_command_line_writes_file(tmp_path):
 def test_command_line_rejects_unknown_sequence(tmp_path):
     with pytest.raises(SystemExit):
         stimulus.main(["nosuch", "-o", str(tmp_path / "x.inc")])
+
+
+def test_hold_paces_only_the_reads_after_the_stop():
+    text = stimulus.deck_lines("hold", stimulus.hold(), stimulus.ROWS, stimulus.HOLD_NS)
+    points = stimulus.pacing_points(stimulus.edge_times(2 * stimulus.ROWS, stimulus.ROWS, stimulus.HOLD_NS),
+                                    stimulus.ROWS)
+    assert "VPACE pace 0 pwl(" in text
+    assert points[0][0] > stimulus.HOLD_NS
+    assert abs(points[1][0] - points[0][0] - stimulus.PACE_NS) < 1e-9
+
+
+def test_pattern_has_no_pacing_source():
+    assert "VPACE" not in stimulus.deck_lines("pattern", stimulus.pattern())
