@@ -158,6 +158,33 @@ hold_cell bench at ff_hot (sample 29, a held one 5.1 uA above the trip point).
 A higher transresistance at the sense node, or a reference buffered for each
 group of columns, is the way left; neither is in the first cut.
 
+1.14 Zeros among solid zeros read late
+--------------------------------------
+
+The disturb bench reads 9 of 512 bits wrong at tt and 144 at ff_hot. In the
+half with solid zeros, the reference sense node overshoots by about 50 mV when
+the loads turn on and is still settling when SAE rises, so a zero reaches the
+StrongARM inputs with 10 to 20 mV at tt, against 60 mV half a nanosecond
+later. Runs with a 50 ps step limit, a tighter tolerance or trtol = 1 moved the
+ff_hot count between 144 and 225, which is what a decision taken on so small
+a signal does. A later SAE would cost access time that ss_hot does not have
+(3.55 ns against 4 ns), so the fix is a faster or better damped reference
+node. This is open.
+
+1.15 Decisions repeated at ff_hot
+---------------------------------
+
+The checkerboard reads correctly at tt, ss_hot, ss_cold and fs_hot, and 415 of
+512 bits wrong at ff_hot. A short run at ff_hot that writes rows 0 to 3 and
+reads them back shows the cause: from the second read on, the StrongARM of a
+column repeats its previous decision, although its inputs are 160 mV the other
+way when SAE rises. The same latch alone at ff_hot, with inputs that turn over
+1.6 ns into the cycle and the whole-macro time step, decides correctly in
+every cycle, and so does the column bench reading rows 0, 1 and 0 in turn.
+Inverters between the StrongARM outputs and a NOR output latch, which give both
+outputs the same load, did not change the result. The cause is not found yet,
+and this is open.
+
 2. Row decoder, row drivers and write drivers
 =============================================
 

@@ -46,11 +46,15 @@ The blocks and the signals between them are shown below.
 
 ## 2. Results
 
-The table gives each row of the specification with the figure of the run that
-made it. Every figure comes from ngspice on the schematic (transistors, with
-estimated wire loads); none comes from a model or an extracted layout yet.
-The runs are `signoff sim` runs at the corner named (Section 4 has the
-commands), made for this release.
+The table gives each row of the specification, and the project's own rows,
+with the worst figure of the run that made it. Every figure comes from ngspice
+on the schematic (transistors, with estimated wire loads); none comes from a
+model or an extracted layout yet. Run A is `signoff run signoff/habit.toml` at
+commit RUN_COMMIT, which is also what `make test` runs. Run B is
+`python3 -m habit.corner pattern CORNER` in the same `make test`, which stands
+in for the checkerboard row at the corners other than typical (signoff cannot
+run that row for this design, as `signoff/pending` says). Run C is the disturb
+bench at ff_hot repeated with other time steps while its misses were studied.
 
 RESULTS_TABLE
 
