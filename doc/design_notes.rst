@@ -185,6 +185,15 @@ Inverters between the StrongARM outputs and a NOR output latch, which give both
 outputs the same load, did not change the result. The cause is not found yet,
 and this is open.
 
+1.16 Clock edges lost after the hold
+------------------------------------
+
+The hold bench stopped at ff_hot with a time step too small on CLK, 20.3 us
+in. The bench inputs printed times with six significant digits, so after the
+20 us stop every 0.1 ns clock edge collapsed into a step, and the points
+20179.95 ns and 20180.05 ns became one. Times are now printed with ten
+digits, and a unit test checks that every source's time points rise.
+
 2. Row decoder, row drivers and write drivers
 =============================================
 

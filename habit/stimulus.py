@@ -157,7 +157,7 @@ def clock_points(edges):
 def format_points(points):
     text = []
     for time, level in points:
-        text.append(f"{time:.6g}n {{{'vdd' if level else '0'}}}")
+        text.append(f"{time:.10g}n {{{'vdd' if level else '0'}}}")
     return "\n+ ".join(" ".join(text[index:index + 8]) for index in range(0, len(text), 8))
 
 
@@ -192,7 +192,7 @@ def deck_lines(name, cycles, resume=None, stop_ns=0.0):
         lines.append(f"V{pin}S {source}_s 0 pwl({format_points(pwl(values, edges))})")
         lines.append(f"R{pin}  {source}_s {source} 200")
     if resume is not None:
-        text = [f"{time:.6g}n {level}m" for time, level in pacing_points(edges, resume)]
+        text = [f"{time:.10g}n {level}m" for time, level in pacing_points(edges, resume)]
         corners = "\n+ ".join(" ".join(text[index:index + 8]) for index in range(0, len(text), 8))
         lines += [
             "",

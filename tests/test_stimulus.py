@@ -2,6 +2,8 @@
 # test_stimulus.py  Whole-macro bench input waveforms
 # ==============================================================================
 
+import re
+
 import pytest
 
 from habit import stimulus
@@ -106,3 +108,14 @@ def test_hold_paces_only_the_reads_after_the_stop():
 
 def test_pattern_has_no_pacing_source():
     assert "VPACE" not in stimulus.deck_lines("pattern", stimulus.pattern())
+
+
+@pytest.mark.parametrize("name", sorted(stimulus.SEQUENCES))
+def test_every_source_has_rising_time_points(name):
+    sequence, resume, stop_ns = stimulus.SEQUENCES[name]
+    text = stimulus.deck_lines(name, sequence(), resume, stop_ns).replace("\n+ ", " ")
+    for line in text.split("\n"):
+        if " pwl(" not in line:
+            continue
+        times = [float(value) for value in re.findall(r"(\S+)n ", line.split("pwl(")[1])]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), line[:40]

@@ -49,21 +49,57 @@ The blocks and the signals between them are shown below.
 The table gives each row of the specification, and the project's own rows,
 with the worst figure of the run that made it. Every figure comes from ngspice
 on the schematic (transistors, with estimated wire loads); none comes from a
-model or an extracted layout yet. Run A is `signoff run signoff/habit.toml` at
-commit RUN_COMMIT, which is also what `make test` runs. Run B is
-`python3 -m habit.corner pattern CORNER` in the same `make test`, which stands
-in for the checkerboard row at the corners other than typical (signoff cannot
-run that row for this design, as `signoff/pending` says). Run C is the disturb
-bench at ff_hot repeated with other time steps while its misses were studied.
+model or an extracted layout yet. The runs are these.
 
-RESULTS_TABLE
+| Run | Command | Commit |
+|---|---|---|
+| A | `make test`, which runs `signoff run signoff/habit.toml` | 7864df9 |
+| B | `python3 -m habit.corner pattern CORNER`, inside run A | 7864df9 |
+| C | `signoff sim signoff/habit.toml disturb --corner tt` and `--corner ff_hot` | 9aa4518 |
+| D | `signoff sim signoff/habit.toml hold --corner ff_hot` | HOLD_COMMIT |
+| E | `signoff sim signoff/habit.toml soa --corner ff_hot` | 7864df9 |
+
+Run B stands in for the checkerboard row at the corners other than typical,
+which signoff cannot run for this design (`signoff/pending` says why). Runs C,
+D and E repeat benches whose run A was stopped or had to be redone. Commit
+9aa4518 has the same cells and decks as 7864df9 for the disturb bench.
+
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| function_tt | at most 0 bits | 0 | tt | A | met |
+| checkerboard | at most 0 bits | 415 | ff_hot; 0 at tt, ss_hot, ss_cold, fs_hot | A, B | missed at ff_hot |
+| read_access | at most 4.0 ns | 3.55 | ss_hot | A | met |
+| retention_trimmed | at most 0 bits | HOLD_FIGURE | ff_hot, middle code 4 | D | HOLD_STATUS |
+| retention_mismatch | at most 0 values | 1 | ff_hot, sample 29 of 40 | A | missed |
+| retention_untrimmed | printed only | none | ff_hot | | not built |
+| column_mismatch | at most 0 reads | 1 | ss_hot and ff_hot, sample 12 of 40; 0 at ss_cold | A | missed |
+| vpp_step_min | at least 32 mV | 38.9 | ss_hot | A | met |
+| vpp_step_max | at most 48 mV | 40.4 | ff_hot | A | met |
+| vpp_code_error | at most 45 mV | 9.6 | ss_cold | A | met |
+| vpp_phase_margin | at least 45 deg | 60.3 | ss_cold | A | met |
+| vpp_startup | at most 20 us | 1.83 | ss_hot | A | met |
+| power | at most 1.0 mW | 0.88 | tt | A | met |
+| model_agreement, trimmed_yield | | none | | | not built |
+| logic_bench, logic_reset | | none | | | not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | | none | | | not built |
+| disturb (project) | at most 0 bits | 144 | ff_hot; 9 at tt | C | missed |
+| sense_trip (project) | at most 10 % | 3.06 | ss_hot | A | met |
+| rwl_droop (project) | at most 10 mV | 8.09 | ss_cold | A | met |
+| soa_idle (project) | at most 0 devices | 0 | ff_hot, code 7 | E | met |
+| soa_read (project) | at most 0 devices | 0 | ff_hot, code 7 | E | met |
+
+The column bench margin is 3.8 uA at ss_hot and fs_hot and 5.6 uA at tt. The
+soa bench also prints 51 devices over their card rating while a write is held,
+which the specification's 1.62 V across the write PMOS accounts for. The
+misses and their causes are in the design notes, sections 1.13 to 1.15.
 
 ## 3. Getting started
 
 Two commands do the whole set-up on a fresh machine. `make demo` builds the
 control-logic netlist and the bench inputs, and runs the checkerboard through
-the whole macro at the typical corner. `make test` runs the unit tests and then
-`signoff run signoff/habit.toml`, the project's sign-off.
+the whole macro at the typical corner. `make test` runs the unit tests, then
+`signoff run signoff/habit.toml`, the project's sign-off, and beside it the
+checkerboard at the four other corners in plain ngspice (`make corners`).
 
 The project needs these tools on the machine:
 
@@ -87,7 +123,28 @@ Each bench is a plain ngspice deck in `benches/`, run at one corner by
 of each bench at tt was measured on this machine while other runs shared it,
 so it is an upper estimate.
 
-CPU_TABLE
+| Bench | Corner | Runs in `make test` | CPU time of one run |
+|---|---|---|---|
+| pattern | tt | 1, and 4 corner runs (run B) | 20.5 min |
+| hold | ff_hot | 1 | HOLD_CPU |
+| power | tt | 1 | 11 min |
+| disturb | tt | 2 (tt, ff_hot) | 19.7 min |
+| column | ss_hot | 123 (40 samples at three corners, and five nominal) | 0.8 min |
+| hold_cell | ff_hot | 40 | 1.9 min |
+| access | ss_hot | 1 | 1 min |
+| sense_trip | tt | 5 | 1 min |
+| vpp | tt | 5 | 1.8 min |
+| loop | tt | 5 | 0.4 min |
+| vpp_start | tt | 5 | 0.6 min |
+| soa | ff_hot | 1 | 3 min |
+| decoder, rowdrv, wdrv | tt | 0 (design benches) | 0.8 to 1.2 min |
+| ctrl | tt | 0 (design bench) | 4.1 min |
+
+Run A used 351 CPU minutes in 51 minutes of wall time on 8 cores, with its
+disturb and soa runs stopped early and its hold run stopped by the 40 minute
+limit of that commit. With those runs complete, `make test` needs about 420
+CPU minutes, and its wall time is set by the single whole-macro runs of 20 to
+60 minutes, which is about 60 to 70 minutes on 8 cores.
 
 ## 5. Pins
 
