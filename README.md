@@ -56,20 +56,19 @@ model or an extracted layout yet. The runs are these.
 | A | `make test`, which runs `signoff run signoff/habit.toml` | 7864df9 |
 | B | `python3 -m habit.corner pattern CORNER`, inside run A | 7864df9 |
 | C | `signoff sim signoff/habit.toml disturb --corner tt` and `--corner ff_hot` | 9aa4518 |
-| D | `signoff sim signoff/habit.toml hold --corner ff_hot` | HOLD_COMMIT |
-| E | `signoff sim signoff/habit.toml soa --corner ff_hot` | 7864df9 |
+| D | `signoff sim signoff/habit.toml soa --corner ff_hot` | 7864df9 |
 
 Run B stands in for the checkerboard row at the corners other than typical,
-which signoff cannot run for this design (`signoff/pending` says why). Runs C,
-D and E repeat benches whose run A was stopped or had to be redone. Commit
-9aa4518 has the same cells and decks as 7864df9 for the disturb bench.
+which signoff cannot run for this design (`signoff/pending` says why). Runs C
+and D repeat the benches that were stopped early in run A. Commit 9aa4518 has
+the same cells and decks as 7864df9 for the disturb bench.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | function_tt | at most 0 bits | 0 | tt | A | met |
 | checkerboard | at most 0 bits | 415 | ff_hot; 0 at tt, ss_hot, ss_cold, fs_hot | A, B | missed at ff_hot |
 | read_access | at most 4.0 ns | 3.55 | ss_hot | A | met |
-| retention_trimmed | at most 0 bits | HOLD_FIGURE | ff_hot, middle code 4 | D | HOLD_STATUS |
+| retention_trimmed | at most 0 bits | none | ff_hot, middle code 4 | A | not measured, as run A stopped the hold bench at its 40 minute limit, before the fix of the design notes, section 1.16 |
 | retention_mismatch | at most 0 values | 1 | ff_hot, sample 29 of 40 | A | missed |
 | retention_untrimmed | printed only | none | ff_hot | | not built |
 | column_mismatch | at most 0 reads | 1 | ss_hot and ff_hot, sample 12 of 40; 0 at ss_cold | A | missed |
@@ -85,8 +84,8 @@ D and E repeat benches whose run A was stopped or had to be redone. Commit
 | disturb (project) | at most 0 bits | 144 | ff_hot; 9 at tt | C | missed |
 | sense_trip (project) | at most 10 % | 3.06 | ss_hot | A | met |
 | rwl_droop (project) | at most 10 mV | 8.09 | ss_cold | A | met |
-| soa_idle (project) | at most 0 devices | 0 | ff_hot, code 7 | E | met |
-| soa_read (project) | at most 0 devices | 0 | ff_hot, code 7 | E | met |
+| soa_idle (project) | at most 0 devices | 0 | ff_hot, code 7 | D | met |
+| soa_read (project) | at most 0 devices | 0 | ff_hot, code 7 | D | met |
 
 The column bench margin is 3.8 uA at ss_hot and fs_hot and 5.6 uA at tt. The
 soa bench also prints 51 devices over their card rating while a write is held,
@@ -126,7 +125,7 @@ so it is an upper estimate.
 | Bench | Corner | Runs in `make test` | CPU time of one run |
 |---|---|---|---|
 | pattern | tt | 1, and 4 corner runs (run B) | 20.5 min |
-| hold | ff_hot | 1 | HOLD_CPU |
+| hold | ff_hot | 1 | over 40 min (stopped in run A) |
 | power | tt | 1 | 11 min |
 | disturb | tt | 2 (tt, ff_hot) | 19.7 min |
 | column | ss_hot | 123 (40 samples at three corners, and five nominal) | 0.8 min |
