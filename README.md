@@ -57,10 +57,11 @@ model or an extracted layout yet. The runs are these.
 | B | `python3 -m habit.corner pattern CORNER`, inside run A | 7864df9 |
 | C | `signoff sim signoff/habit.toml disturb --corner tt` and `--corner ff_hot` | 9aa4518 |
 | D | `signoff sim signoff/habit.toml soa --corner ff_hot` | 7864df9 |
+| E | `signoff sim signoff/habit.toml hold --corner ff_hot` | 968e5aa |
 
 Run B stands in for the checkerboard row at the corners other than typical,
-which signoff cannot run for this design (`signoff/pending` says why). Runs C
-and D repeat the benches that were stopped early in run A. Commit 9aa4518 has
+which signoff cannot run for this design (`signoff/pending` says why). Runs C,
+D and E repeat the benches that were stopped early in run A. Commit 9aa4518 has
 the same cells and decks as 7864df9 for the disturb bench.
 
 | Row | Limit | Worst figure | Where | Run | Status |
@@ -68,7 +69,7 @@ the same cells and decks as 7864df9 for the disturb bench.
 | function_tt | at most 0 bits | 0 | tt | A | met |
 | checkerboard | at most 0 bits | 415 | ff_hot; 0 at tt, ss_hot, ss_cold, fs_hot | A, B | missed at ff_hot |
 | read_access | at most 4.0 ns | 3.55 | ss_hot | A | met |
-| retention_trimmed | at most 0 bits | none | ff_hot, middle code 4 | A | not measured, as run A stopped the hold bench at its 40 minute limit, before the fix of the design notes, section 1.16 |
+| retention_trimmed | at most 0 bits | 0 | ff_hot, middle code 4 | E | met at the middle code; the trim procedure is not built |
 | retention_mismatch | at most 0 values | 1 | ff_hot, sample 29 of 40 | A | missed |
 | retention_untrimmed | printed only | none | ff_hot | | not built |
 | column_mismatch | at most 0 reads | 1 | ss_hot and ff_hot, sample 12 of 40; 0 at ss_cold | A | missed |
@@ -125,7 +126,7 @@ so it is an upper estimate.
 | Bench | Corner | Runs in `make test` | CPU time of one run |
 |---|---|---|---|
 | pattern | tt | 1, and 4 corner runs (run B) | 20.5 min |
-| hold | ff_hot | 1 | over 40 min (stopped in run A) |
+| hold | ff_hot | 1 | 46 min (run E, on a shared machine) |
 | power | tt | 1 | 11 min |
 | disturb | tt | 2 (tt, ff_hot) | 19.7 min |
 | column | ss_hot | 123 (40 samples at three corners, and five nominal) | 0.8 min |
