@@ -134,7 +134,7 @@ CQ15  q15 0 10f
 
 * a logic-level check, so the tolerance of the analog benches is not needed;
 * the 1 ns step limit keeps the 20 us hold affordable, and the pacing source of
-* the inputs brings the reads after it down to 0.1 ns steps, as in pattern
+* the inputs puts a time point at least every 0.1 ns into the reads after it
 .options reltol=2e-3
 .nodeset v(xmac.xrow.x0.lsx)={vbb+1.66} v(xmac.xrow.x0.lsy)={vbb} v(xmac.xrow.x0.lsb)={vbb} v(xmac.xrow.x0.wsb)={vdd} v(xmac.xrow.x0.rsb)={vdd} v(xmac.xrow.x0.rdrv)=0
 .nodeset v(xmac.xrow.x1.lsx)={vbb+1.66} v(xmac.xrow.x1.lsy)={vbb} v(xmac.xrow.x1.lsb)={vbb} v(xmac.xrow.x1.wsb)={vdd} v(xmac.xrow.x1.rsb)={vdd} v(xmac.xrow.x1.rdrv)=0

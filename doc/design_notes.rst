@@ -182,11 +182,11 @@ way when SAE rises. The same latch alone at ff_hot, with inputs that turn over
 1.6 ns into the cycle and the whole-macro time step, decides correctly in
 every cycle, and so does the column bench reading rows 0, 1 and 0 in turn.
 Inverters between the StrongARM outputs and a NOR output latch, which give both
-outputs the same load, did not change the result. The hold bench, whose
-reads after the stop are taken in steps of 10 to 40 ps by its pacing source,
-reads all 256 bits right at ff_hot, which points at the 0.1 ns step limit of
-the pattern bench rather than at the circuit. That is not confirmed yet, and
-this is open.
+outputs the same load, did not change the result. The hold bench reads the
+same sixteen rows in a row at ff_hot, with its time points set by a pacing
+source rather than by a 0.1 ns step limit, and reads all 256 bits right. This
+points at the time step of the pattern bench rather than at the circuit, but
+no run has shown it yet, and this is open.
 
 1.16 Clock edges lost after the hold
 ------------------------------------

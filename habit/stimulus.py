@@ -154,11 +154,13 @@ def clock_points(edges):
     return points
 
 
+def continued(words):
+    """Eight words a line, on SPICE continuation lines."""
+    return "\n+ ".join(" ".join(words[index:index + 8]) for index in range(0, len(words), 8))
+
+
 def format_points(points):
-    text = []
-    for time, level in points:
-        text.append(f"{time:.10g}n {{{'vdd' if level else '0'}}}")
-    return "\n+ ".join(" ".join(text[index:index + 8]) for index in range(0, len(text), 8))
+    return continued([f"{time:.10g}n {{{'vdd' if level else '0'}}}" for time, level in points])
 
 
 def pacing_points(edges, resume):
@@ -192,13 +194,12 @@ def deck_lines(name, cycles, resume=None, stop_ns=0.0):
         lines.append(f"V{pin}S {source}_s 0 pwl({format_points(pwl(values, edges))})")
         lines.append(f"R{pin}  {source}_s {source} 200")
     if resume is not None:
-        text = [f"{time:.10g}n {level}m" for time, level in pacing_points(edges, resume)]
-        corners = "\n+ ".join(" ".join(text[index:index + 8]) for index in range(0, len(text), 8))
+        corners = continued([f"{time:.10g}n {level}m" for time, level in pacing_points(edges, resume)])
         lines += [
             "",
             "* Step pacing: every corner of this source is a time point, so the reads after",
-            f"* the stop are taken in steps of {PACE_NS:g} ns while the hold runs at the deck's",
-            "* own step limit. It drives nothing of the macro.",
+            f"* the stop get a time point at least every {PACE_NS:g} ns while the hold runs at",
+            "* the deck's own step limit. It drives nothing of the macro.",
             f"VPACE pace 0 pwl({corners})",
             "RPACE pace 0 1meg",
         ]

@@ -53,23 +53,18 @@ model or an extracted layout yet. The runs are these.
 
 | Run | Command | Commit |
 |---|---|---|
-| A | `make test`, which runs `signoff run signoff/habit.toml` | 7864df9 |
-| B | `python3 -m habit.corner pattern CORNER`, inside run A | 7864df9 |
-| C | `signoff sim signoff/habit.toml disturb --corner tt` and `--corner ff_hot` | 9aa4518 |
-| D | `signoff sim signoff/habit.toml soa --corner ff_hot` | 7864df9 |
-| E | `signoff sim signoff/habit.toml hold --corner ff_hot` | 968e5aa |
+| A | `bash .ci/run` on a fresh clone, which runs `make test` and so `signoff run signoff/habit.toml` | df3b670 |
+| B | `python3 -m habit.corner pattern CORNER`, inside run A | df3b670 |
 
 Run B stands in for the checkerboard row at the corners other than typical,
-which signoff cannot run for this design (`signoff/pending` says why). Runs C,
-D and E repeat the benches that were stopped early in run A. Commit 9aa4518 has
-the same cells and decks as 7864df9 for the disturb bench.
+which signoff cannot run for this design (`signoff/pending` says why).
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | function_tt | at most 0 bits | 0 | tt | A | met |
 | checkerboard | at most 0 bits | 415 | ff_hot; 0 at tt, ss_hot, ss_cold, fs_hot | A, B | missed at ff_hot |
 | read_access | at most 4.0 ns | 3.55 | ss_hot | A | met |
-| retention_trimmed | at most 0 bits | 0 | ff_hot, middle code 4 | E | met at the middle code; the trim procedure is not built |
+| retention_trimmed | at most 0 bits | 0 | ff_hot, middle code 4 | A | met at the middle code; the trim procedure is not built |
 | retention_mismatch | at most 0 values | 1 | ff_hot, sample 29 of 40 | A | missed |
 | retention_untrimmed | printed only | none | ff_hot | | not built |
 | column_mismatch | at most 0 reads | 1 | ss_hot and ff_hot, sample 12 of 40; 0 at ss_cold | A | missed |
@@ -82,11 +77,11 @@ the same cells and decks as 7864df9 for the disturb bench.
 | model_agreement, trimmed_yield | | none | | | not built |
 | logic_bench, logic_reset | | none | | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | | none | | | not built |
-| disturb (project) | at most 0 bits | 144 | ff_hot; 9 at tt | C | missed |
+| disturb (project) | at most 0 bits | 144 | ff_hot; 9 at tt | A | missed |
 | sense_trip (project) | at most 10 % | 3.06 | ss_hot | A | met |
 | rwl_droop (project) | at most 10 mV | 8.09 | ss_cold | A | met |
-| soa_idle (project) | at most 0 devices | 0 | ff_hot, code 7 | D | met |
-| soa_read (project) | at most 0 devices | 0 | ff_hot, code 7 | D | met |
+| soa_idle (project) | at most 0 devices | 0 | ff_hot, code 7 | A | met |
+| soa_read (project) | at most 0 devices | 0 | ff_hot, code 7 | A | met |
 
 The column bench margin is 3.8 uA at ss_hot and fs_hot and 5.6 uA at tt. The
 soa bench also prints 51 devices over their card rating while a write is held,
@@ -126,7 +121,7 @@ so it is an upper estimate.
 | Bench | Corner | Runs in `make test` | CPU time of one run |
 |---|---|---|---|
 | pattern | tt | 1, and 4 corner runs (run B) | 20.5 min |
-| hold | ff_hot | 1 | 46 min (run E, on a shared machine) |
+| hold | ff_hot | 1 | 32 min |
 | power | tt | 1 | 11 min |
 | disturb | tt | 2 (tt, ff_hot) | 19.7 min |
 | column | ss_hot | 123 (40 samples at three corners, and five nominal) | 0.8 min |
@@ -140,11 +135,9 @@ so it is an upper estimate.
 | decoder, rowdrv, wdrv | tt | 0 (design benches) | 0.8 to 1.2 min |
 | ctrl | tt | 0 (design bench) | 4.1 min |
 
-Run A used 351 CPU minutes in 51 minutes of wall time on 8 cores, with its
-disturb and soa runs stopped early and its hold run stopped by the 40 minute
-limit of that commit. With those runs complete, `make test` needs about 420
-CPU minutes, and its wall time is set by the single whole-macro runs of 20 to
-60 minutes, which is about 60 to 70 minutes on 8 cores.
+Run A used 359 CPU minutes in 55 minutes of wall time on 8 cores. Its wall
+time is set by the single whole-macro runs of 20 to 40 minutes, and by
+signoff starting power and disturb only after the mismatch samples.
 
 ## 5. Pins
 
