@@ -2,18 +2,24 @@ HABIT column read margin with reference column and sneak load
 * ==============================================================================
 * column.sp  column read margin, sneak and droop load
 * ==============================================================================
-* Row 0 is read once. Column 0 holds a one among fifteen zeros, column 1 a zero
-* among fifteen ones, column 2 a one among fifteen ones. Columns 3 to 15 and the
-* reference column hold ones everywhere, so their bitlines pull every
-* deselected RWL down while the three columns under test are sensed.
+* Rows 0 and 1 are read in two successive cycles. Column 0 holds a one in row 0
+* among zeros, column 1 a zero in row 0 among ones, column 2 solid ones and
+* column 3 solid zeros; columns 4 to 15 and the reference hold ones, so their
+* bitlines pull every deselected RWL down while the columns under test are
+* sensed. The second read finds column 0 and column 3 reading zeros among
+* zeros after a one and after a zero, and column 1 a one among ones after its
+* zero.
 
 .include cells/habit_vpp.spice
+.include build/state/column_state.inc
 
 .param one_level  = {vdd}
 .param zero_level = 0.35
 .param tread      = 1n
+.param period     = 10n
 .csparam vsup    = {vdd}
 .csparam tstart  = {tread}
+.csparam tcycle  = {period}
 
 * ------------------------------------------------------------------------------
 * Supplies and bench levels
@@ -28,59 +34,39 @@ RVBB  vbbs  vbb  2
 VREFS vrefs 0  {vref}
 RVREF vrefs vref 1k
 
-* trim code 4 until the trim procedure picks one
+* trim code 4
 VT0   trim0 0  0
 VT1   trim1 0  0
 VT2   trim2 0  {vdd}
 
 * ------------------------------------------------------------------------------
-* Read phase and row select
+* Phases and address
 * ------------------------------------------------------------------------------
-* RSEL0 follows RPH by the decoder's delay; every other select stays low.
+* Two read phases of 5 ns; A0 moves to row 1 while RPH is low.
 
-VRPH  rphs  0  pwl(0 0 {tread} 0 {tread+100p} {vdd} {tread+5n} {vdd} {tread+5.1n} 0)
+VRPH  rphs  0  pwl(0 0 {tread} 0 {tread+100p} {vdd} {tread+5n} {vdd} {tread+5.1n} 0
++ {tread+period} 0 {tread+period+100p} {vdd} {tread+period+5n} {vdd} {tread+period+5.1n} 0)
 RRPH  rphs  rph  200
-VSEL  rsels 0  pwl(0 0 {tread+150p} 0 {tread+250p} {vdd} {tread+5.15n} {vdd} {tread+5.25n} 0)
-RSEL  rsels rsel0 200
-RRS1   rsel1 0 1k
-RRS2   rsel2 0 1k
-RRS3   rsel3 0 1k
-RRS4   rsel4 0 1k
-RRS5   rsel5 0 1k
-RRS6   rsel6 0 1k
-RRS7   rsel7 0 1k
-RRS8   rsel8 0 1k
-RRS9   rsel9 0 1k
-RRS10  rsel10 0 1k
-RRS11  rsel11 0 1k
-RRS12  rsel12 0 1k
-RRS13  rsel13 0 1k
-RRS14  rsel14 0 1k
-RRS15  rsel15 0 1k
-RWS0   wsel0 0 1k
-RWS1   wsel1 0 1k
-RWS2   wsel2 0 1k
-RWS3   wsel3 0 1k
-RWS4   wsel4 0 1k
-RWS5   wsel5 0 1k
-RWS6   wsel6 0 1k
-RWS7   wsel7 0 1k
-RWS8   wsel8 0 1k
-RWS9   wsel9 0 1k
-RWS10  wsel10 0 1k
-RWS11  wsel11 0 1k
-RWS12  wsel12 0 1k
-RWS13  wsel13 0 1k
-RWS14  wsel14 0 1k
-RWS15  wsel15 0 1k
+VA0S  a0s   0  pwl(0 0 {tread+7n} 0 {tread+7.1n} {vdd})
+RA0   a0s   a0   200
+VWPH  wph   0  0
+VA1   a1    0  0
+VA2   a2    0  0
+VA3   a3    0  0
 
 * ------------------------------------------------------------------------------
 * Macro slice
 * ------------------------------------------------------------------------------
-* Zero-volt sources on three data bitlines and the reference bitline measure the
-* current that each clamp takes from its column.
+* Zero-volt sources on four data bitlines and the reference bitline measure the
+* current that each clamp takes from its column. The write drivers are idle, so
+* every write bitline sits at their park level.
 
 XVPP  vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
+
+XDEC  a0 a1 a2 a3 rph wph
++ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
++ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
++ vdd 0 habit_decoder
 
 XROW  rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
@@ -88,34 +74,20 @@ XROW  rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vpp vbb vrd vdd 0 habit_rowdrv
 
-* released write bitlines, parked at VRD as the write drivers' park switches do
-RWB0   wbl0 vrd 20k
-RWB1   wbl1 vrd 20k
-RWB2   wbl2 vrd 20k
-RWB3   wbl3 vrd 20k
-RWB4   wbl4 vrd 20k
-RWB5   wbl5 vrd 20k
-RWB6   wbl6 vrd 20k
-RWB7   wbl7 vrd 20k
-RWB8   wbl8 vrd 20k
-RWB9   wbl9 vrd 20k
-RWB10  wbl10 vrd 20k
-RWB11  wbl11 vrd 20k
-RWB12  wbl12 vrd 20k
-RWB13  wbl13 vrd 20k
-RWB14  wbl14 vrd 20k
-RWB15  wbl15 vrd 20k
-RWBR  wblr vrd 20k
+XWD   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr
++ vrd vdd 0 habit_wdrv
 
 XARR  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr
-+ rbl0a rbl1a rbl2a rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblra
++ rbl0a rbl1a rbl2a rbl3a rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblra
 + vdd 0 habit_array
 
 VM0   rbl0  rbl0a 0
 VM1   rbl1  rbl1a 0
 VM2   rbl2  rbl2a 0
+VM3   rbl3  rbl3a 0
 VMR   rblr  rblra 0
 
 XSEN  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblr
@@ -126,166 +98,102 @@ XSEN  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 
 CQ0   q0 0 10f
 CQ1   q1 0 10f
 CQ2   q2 0 10f
+CQ3   q3 0 10f
 
-* ------------------------------------------------------------------------------
-* Operating-point hints
-* ------------------------------------------------------------------------------
-* Idle logic levels of the row drivers and the sense timing chain. Without them
-* the operating point needs gmin stepping, which costs more than the transient.
-
-.nodeset v(vpp)=1.36
-
-* sparse LU of the array matrix: KLU factors it in a fraction of the default's time
 .options klu
-.nodeset v(xrow.x0.lsx)={vbb+1.66} v(xrow.x0.lsy)={vbb} v(xrow.x0.lsb)={vbb} v(xrow.x0.wsb)={vdd} v(xrow.x0.rsb)={vdd} v(xrow.x0.rdrv)=0
-.nodeset v(xrow.x1.lsx)={vbb+1.66} v(xrow.x1.lsy)={vbb} v(xrow.x1.lsb)={vbb} v(xrow.x1.wsb)={vdd} v(xrow.x1.rsb)={vdd} v(xrow.x1.rdrv)=0
-.nodeset v(xrow.x2.lsx)={vbb+1.66} v(xrow.x2.lsy)={vbb} v(xrow.x2.lsb)={vbb} v(xrow.x2.wsb)={vdd} v(xrow.x2.rsb)={vdd} v(xrow.x2.rdrv)=0
-.nodeset v(xrow.x3.lsx)={vbb+1.66} v(xrow.x3.lsy)={vbb} v(xrow.x3.lsb)={vbb} v(xrow.x3.wsb)={vdd} v(xrow.x3.rsb)={vdd} v(xrow.x3.rdrv)=0
-.nodeset v(xrow.x4.lsx)={vbb+1.66} v(xrow.x4.lsy)={vbb} v(xrow.x4.lsb)={vbb} v(xrow.x4.wsb)={vdd} v(xrow.x4.rsb)={vdd} v(xrow.x4.rdrv)=0
-.nodeset v(xrow.x5.lsx)={vbb+1.66} v(xrow.x5.lsy)={vbb} v(xrow.x5.lsb)={vbb} v(xrow.x5.wsb)={vdd} v(xrow.x5.rsb)={vdd} v(xrow.x5.rdrv)=0
-.nodeset v(xrow.x6.lsx)={vbb+1.66} v(xrow.x6.lsy)={vbb} v(xrow.x6.lsb)={vbb} v(xrow.x6.wsb)={vdd} v(xrow.x6.rsb)={vdd} v(xrow.x6.rdrv)=0
-.nodeset v(xrow.x7.lsx)={vbb+1.66} v(xrow.x7.lsy)={vbb} v(xrow.x7.lsb)={vbb} v(xrow.x7.wsb)={vdd} v(xrow.x7.rsb)={vdd} v(xrow.x7.rdrv)=0
-.nodeset v(xrow.x8.lsx)={vbb+1.66} v(xrow.x8.lsy)={vbb} v(xrow.x8.lsb)={vbb} v(xrow.x8.wsb)={vdd} v(xrow.x8.rsb)={vdd} v(xrow.x8.rdrv)=0
-.nodeset v(xrow.x9.lsx)={vbb+1.66} v(xrow.x9.lsy)={vbb} v(xrow.x9.lsb)={vbb} v(xrow.x9.wsb)={vdd} v(xrow.x9.rsb)={vdd} v(xrow.x9.rdrv)=0
-.nodeset v(xrow.x10.lsx)={vbb+1.66} v(xrow.x10.lsy)={vbb} v(xrow.x10.lsb)={vbb} v(xrow.x10.wsb)={vdd} v(xrow.x10.rsb)={vdd} v(xrow.x10.rdrv)=0
-.nodeset v(xrow.x11.lsx)={vbb+1.66} v(xrow.x11.lsy)={vbb} v(xrow.x11.lsb)={vbb} v(xrow.x11.wsb)={vdd} v(xrow.x11.rsb)={vdd} v(xrow.x11.rdrv)=0
-.nodeset v(xrow.x12.lsx)={vbb+1.66} v(xrow.x12.lsy)={vbb} v(xrow.x12.lsb)={vbb} v(xrow.x12.wsb)={vdd} v(xrow.x12.rsb)={vdd} v(xrow.x12.rdrv)=0
-.nodeset v(xrow.x13.lsx)={vbb+1.66} v(xrow.x13.lsy)={vbb} v(xrow.x13.lsb)={vbb} v(xrow.x13.wsb)={vdd} v(xrow.x13.rsb)={vdd} v(xrow.x13.rdrv)=0
-.nodeset v(xrow.x14.lsx)={vbb+1.66} v(xrow.x14.lsy)={vbb} v(xrow.x14.lsb)={vbb} v(xrow.x14.wsb)={vdd} v(xrow.x14.rsb)={vdd} v(xrow.x14.rdrv)=0
-.nodeset v(xrow.x15.lsx)={vbb+1.66} v(xrow.x15.lsy)={vbb} v(xrow.x15.lsb)={vbb} v(xrow.x15.wsb)={vdd} v(xrow.x15.rsb)={vdd} v(xrow.x15.rdrv)=0
-.nodeset v(xsen.d1)={vdd} v(xsen.d2)=0 v(xsen.d3)={vdd} v(xsen.d4)=0 v(xsen.saeb)={vdd} v(xsen.sae)=0 v(xsen.rphb)={vdd}
-
-* ------------------------------------------------------------------------------
-* Stored data
-* ------------------------------------------------------------------------------
-* Outputs and their latches start opposite to the value expected, so a read
-* that does not happen counts as an error.
-
-.ic v(q0)=0 v(q1)={vdd} v(q2)=0
-.ic v(xsen.xs0.xla.qi)=0 v(xsen.xs0.xla.qb)={vdd} v(xsen.xs1.xla.qi)={vdd} v(xsen.xs1.xla.qb)=0 v(xsen.xs2.xla.qi)=0 v(xsen.xs2.xla.qb)={vdd}
-.ic v(xarr.xr0.xc0.sn)={one_level}   v(xarr.xr0.xc1.sn)={zero_level}  v(xarr.xr0.xc2.sn)={one_level}
-.ic v(xarr.xr1.xc0.sn)={zero_level}  v(xarr.xr1.xc1.sn)={one_level}   v(xarr.xr1.xc2.sn)={one_level}
-.ic v(xarr.xr2.xc0.sn)={zero_level}  v(xarr.xr2.xc1.sn)={one_level}   v(xarr.xr2.xc2.sn)={one_level}
-.ic v(xarr.xr3.xc0.sn)={zero_level}  v(xarr.xr3.xc1.sn)={one_level}   v(xarr.xr3.xc2.sn)={one_level}
-.ic v(xarr.xr4.xc0.sn)={zero_level}  v(xarr.xr4.xc1.sn)={one_level}   v(xarr.xr4.xc2.sn)={one_level}
-.ic v(xarr.xr5.xc0.sn)={zero_level}  v(xarr.xr5.xc1.sn)={one_level}   v(xarr.xr5.xc2.sn)={one_level}
-.ic v(xarr.xr6.xc0.sn)={zero_level}  v(xarr.xr6.xc1.sn)={one_level}   v(xarr.xr6.xc2.sn)={one_level}
-.ic v(xarr.xr7.xc0.sn)={zero_level}  v(xarr.xr7.xc1.sn)={one_level}   v(xarr.xr7.xc2.sn)={one_level}
-.ic v(xarr.xr8.xc0.sn)={zero_level}  v(xarr.xr8.xc1.sn)={one_level}   v(xarr.xr8.xc2.sn)={one_level}
-.ic v(xarr.xr9.xc0.sn)={zero_level}  v(xarr.xr9.xc1.sn)={one_level}   v(xarr.xr9.xc2.sn)={one_level}
-.ic v(xarr.xr10.xc0.sn)={zero_level} v(xarr.xr10.xc1.sn)={one_level}  v(xarr.xr10.xc2.sn)={one_level}
-.ic v(xarr.xr11.xc0.sn)={zero_level} v(xarr.xr11.xc1.sn)={one_level}  v(xarr.xr11.xc2.sn)={one_level}
-.ic v(xarr.xr12.xc0.sn)={zero_level} v(xarr.xr12.xc1.sn)={one_level}  v(xarr.xr12.xc2.sn)={one_level}
-.ic v(xarr.xr13.xc0.sn)={zero_level} v(xarr.xr13.xc1.sn)={one_level}  v(xarr.xr13.xc2.sn)={one_level}
-.ic v(xarr.xr14.xc0.sn)={zero_level} v(xarr.xr14.xc1.sn)={one_level}  v(xarr.xr14.xc2.sn)={one_level}
-.ic v(xarr.xr15.xc0.sn)={zero_level} v(xarr.xr15.xc1.sn)={one_level}  v(xarr.xr15.xc2.sn)={one_level}
-
-* columns 3 to 15 and the reference column
-.ic v(xarr.xr0.xc3.sn)={one_level} v(xarr.xr0.xc4.sn)={one_level} v(xarr.xr0.xc5.sn)={one_level} v(xarr.xr0.xc6.sn)={one_level} v(xarr.xr0.xc7.sn)={one_level} v(xarr.xr0.xc8.sn)={one_level} v(xarr.xr0.xc9.sn)={one_level}
-.ic v(xarr.xr0.xc10.sn)={one_level} v(xarr.xr0.xc11.sn)={one_level} v(xarr.xr0.xc12.sn)={one_level} v(xarr.xr0.xc13.sn)={one_level} v(xarr.xr0.xc14.sn)={one_level} v(xarr.xr0.xc15.sn)={one_level} v(xarr.xr0.xcr.sn)={one_level}
-.ic v(xarr.xr1.xc3.sn)={one_level} v(xarr.xr1.xc4.sn)={one_level} v(xarr.xr1.xc5.sn)={one_level} v(xarr.xr1.xc6.sn)={one_level} v(xarr.xr1.xc7.sn)={one_level} v(xarr.xr1.xc8.sn)={one_level} v(xarr.xr1.xc9.sn)={one_level}
-.ic v(xarr.xr1.xc10.sn)={one_level} v(xarr.xr1.xc11.sn)={one_level} v(xarr.xr1.xc12.sn)={one_level} v(xarr.xr1.xc13.sn)={one_level} v(xarr.xr1.xc14.sn)={one_level} v(xarr.xr1.xc15.sn)={one_level} v(xarr.xr1.xcr.sn)={one_level}
-.ic v(xarr.xr2.xc3.sn)={one_level} v(xarr.xr2.xc4.sn)={one_level} v(xarr.xr2.xc5.sn)={one_level} v(xarr.xr2.xc6.sn)={one_level} v(xarr.xr2.xc7.sn)={one_level} v(xarr.xr2.xc8.sn)={one_level} v(xarr.xr2.xc9.sn)={one_level}
-.ic v(xarr.xr2.xc10.sn)={one_level} v(xarr.xr2.xc11.sn)={one_level} v(xarr.xr2.xc12.sn)={one_level} v(xarr.xr2.xc13.sn)={one_level} v(xarr.xr2.xc14.sn)={one_level} v(xarr.xr2.xc15.sn)={one_level} v(xarr.xr2.xcr.sn)={one_level}
-.ic v(xarr.xr3.xc3.sn)={one_level} v(xarr.xr3.xc4.sn)={one_level} v(xarr.xr3.xc5.sn)={one_level} v(xarr.xr3.xc6.sn)={one_level} v(xarr.xr3.xc7.sn)={one_level} v(xarr.xr3.xc8.sn)={one_level} v(xarr.xr3.xc9.sn)={one_level}
-.ic v(xarr.xr3.xc10.sn)={one_level} v(xarr.xr3.xc11.sn)={one_level} v(xarr.xr3.xc12.sn)={one_level} v(xarr.xr3.xc13.sn)={one_level} v(xarr.xr3.xc14.sn)={one_level} v(xarr.xr3.xc15.sn)={one_level} v(xarr.xr3.xcr.sn)={one_level}
-.ic v(xarr.xr4.xc3.sn)={one_level} v(xarr.xr4.xc4.sn)={one_level} v(xarr.xr4.xc5.sn)={one_level} v(xarr.xr4.xc6.sn)={one_level} v(xarr.xr4.xc7.sn)={one_level} v(xarr.xr4.xc8.sn)={one_level} v(xarr.xr4.xc9.sn)={one_level}
-.ic v(xarr.xr4.xc10.sn)={one_level} v(xarr.xr4.xc11.sn)={one_level} v(xarr.xr4.xc12.sn)={one_level} v(xarr.xr4.xc13.sn)={one_level} v(xarr.xr4.xc14.sn)={one_level} v(xarr.xr4.xc15.sn)={one_level} v(xarr.xr4.xcr.sn)={one_level}
-.ic v(xarr.xr5.xc3.sn)={one_level} v(xarr.xr5.xc4.sn)={one_level} v(xarr.xr5.xc5.sn)={one_level} v(xarr.xr5.xc6.sn)={one_level} v(xarr.xr5.xc7.sn)={one_level} v(xarr.xr5.xc8.sn)={one_level} v(xarr.xr5.xc9.sn)={one_level}
-.ic v(xarr.xr5.xc10.sn)={one_level} v(xarr.xr5.xc11.sn)={one_level} v(xarr.xr5.xc12.sn)={one_level} v(xarr.xr5.xc13.sn)={one_level} v(xarr.xr5.xc14.sn)={one_level} v(xarr.xr5.xc15.sn)={one_level} v(xarr.xr5.xcr.sn)={one_level}
-.ic v(xarr.xr6.xc3.sn)={one_level} v(xarr.xr6.xc4.sn)={one_level} v(xarr.xr6.xc5.sn)={one_level} v(xarr.xr6.xc6.sn)={one_level} v(xarr.xr6.xc7.sn)={one_level} v(xarr.xr6.xc8.sn)={one_level} v(xarr.xr6.xc9.sn)={one_level}
-.ic v(xarr.xr6.xc10.sn)={one_level} v(xarr.xr6.xc11.sn)={one_level} v(xarr.xr6.xc12.sn)={one_level} v(xarr.xr6.xc13.sn)={one_level} v(xarr.xr6.xc14.sn)={one_level} v(xarr.xr6.xc15.sn)={one_level} v(xarr.xr6.xcr.sn)={one_level}
-.ic v(xarr.xr7.xc3.sn)={one_level} v(xarr.xr7.xc4.sn)={one_level} v(xarr.xr7.xc5.sn)={one_level} v(xarr.xr7.xc6.sn)={one_level} v(xarr.xr7.xc7.sn)={one_level} v(xarr.xr7.xc8.sn)={one_level} v(xarr.xr7.xc9.sn)={one_level}
-.ic v(xarr.xr7.xc10.sn)={one_level} v(xarr.xr7.xc11.sn)={one_level} v(xarr.xr7.xc12.sn)={one_level} v(xarr.xr7.xc13.sn)={one_level} v(xarr.xr7.xc14.sn)={one_level} v(xarr.xr7.xc15.sn)={one_level} v(xarr.xr7.xcr.sn)={one_level}
-.ic v(xarr.xr8.xc3.sn)={one_level} v(xarr.xr8.xc4.sn)={one_level} v(xarr.xr8.xc5.sn)={one_level} v(xarr.xr8.xc6.sn)={one_level} v(xarr.xr8.xc7.sn)={one_level} v(xarr.xr8.xc8.sn)={one_level} v(xarr.xr8.xc9.sn)={one_level}
-.ic v(xarr.xr8.xc10.sn)={one_level} v(xarr.xr8.xc11.sn)={one_level} v(xarr.xr8.xc12.sn)={one_level} v(xarr.xr8.xc13.sn)={one_level} v(xarr.xr8.xc14.sn)={one_level} v(xarr.xr8.xc15.sn)={one_level} v(xarr.xr8.xcr.sn)={one_level}
-.ic v(xarr.xr9.xc3.sn)={one_level} v(xarr.xr9.xc4.sn)={one_level} v(xarr.xr9.xc5.sn)={one_level} v(xarr.xr9.xc6.sn)={one_level} v(xarr.xr9.xc7.sn)={one_level} v(xarr.xr9.xc8.sn)={one_level} v(xarr.xr9.xc9.sn)={one_level}
-.ic v(xarr.xr9.xc10.sn)={one_level} v(xarr.xr9.xc11.sn)={one_level} v(xarr.xr9.xc12.sn)={one_level} v(xarr.xr9.xc13.sn)={one_level} v(xarr.xr9.xc14.sn)={one_level} v(xarr.xr9.xc15.sn)={one_level} v(xarr.xr9.xcr.sn)={one_level}
-.ic v(xarr.xr10.xc3.sn)={one_level} v(xarr.xr10.xc4.sn)={one_level} v(xarr.xr10.xc5.sn)={one_level} v(xarr.xr10.xc6.sn)={one_level} v(xarr.xr10.xc7.sn)={one_level} v(xarr.xr10.xc8.sn)={one_level} v(xarr.xr10.xc9.sn)={one_level}
-.ic v(xarr.xr10.xc10.sn)={one_level} v(xarr.xr10.xc11.sn)={one_level} v(xarr.xr10.xc12.sn)={one_level} v(xarr.xr10.xc13.sn)={one_level} v(xarr.xr10.xc14.sn)={one_level} v(xarr.xr10.xc15.sn)={one_level} v(xarr.xr10.xcr.sn)={one_level}
-.ic v(xarr.xr11.xc3.sn)={one_level} v(xarr.xr11.xc4.sn)={one_level} v(xarr.xr11.xc5.sn)={one_level} v(xarr.xr11.xc6.sn)={one_level} v(xarr.xr11.xc7.sn)={one_level} v(xarr.xr11.xc8.sn)={one_level} v(xarr.xr11.xc9.sn)={one_level}
-.ic v(xarr.xr11.xc10.sn)={one_level} v(xarr.xr11.xc11.sn)={one_level} v(xarr.xr11.xc12.sn)={one_level} v(xarr.xr11.xc13.sn)={one_level} v(xarr.xr11.xc14.sn)={one_level} v(xarr.xr11.xc15.sn)={one_level} v(xarr.xr11.xcr.sn)={one_level}
-.ic v(xarr.xr12.xc3.sn)={one_level} v(xarr.xr12.xc4.sn)={one_level} v(xarr.xr12.xc5.sn)={one_level} v(xarr.xr12.xc6.sn)={one_level} v(xarr.xr12.xc7.sn)={one_level} v(xarr.xr12.xc8.sn)={one_level} v(xarr.xr12.xc9.sn)={one_level}
-.ic v(xarr.xr12.xc10.sn)={one_level} v(xarr.xr12.xc11.sn)={one_level} v(xarr.xr12.xc12.sn)={one_level} v(xarr.xr12.xc13.sn)={one_level} v(xarr.xr12.xc14.sn)={one_level} v(xarr.xr12.xc15.sn)={one_level} v(xarr.xr12.xcr.sn)={one_level}
-.ic v(xarr.xr13.xc3.sn)={one_level} v(xarr.xr13.xc4.sn)={one_level} v(xarr.xr13.xc5.sn)={one_level} v(xarr.xr13.xc6.sn)={one_level} v(xarr.xr13.xc7.sn)={one_level} v(xarr.xr13.xc8.sn)={one_level} v(xarr.xr13.xc9.sn)={one_level}
-.ic v(xarr.xr13.xc10.sn)={one_level} v(xarr.xr13.xc11.sn)={one_level} v(xarr.xr13.xc12.sn)={one_level} v(xarr.xr13.xc13.sn)={one_level} v(xarr.xr13.xc14.sn)={one_level} v(xarr.xr13.xc15.sn)={one_level} v(xarr.xr13.xcr.sn)={one_level}
-.ic v(xarr.xr14.xc3.sn)={one_level} v(xarr.xr14.xc4.sn)={one_level} v(xarr.xr14.xc5.sn)={one_level} v(xarr.xr14.xc6.sn)={one_level} v(xarr.xr14.xc7.sn)={one_level} v(xarr.xr14.xc8.sn)={one_level} v(xarr.xr14.xc9.sn)={one_level}
-.ic v(xarr.xr14.xc10.sn)={one_level} v(xarr.xr14.xc11.sn)={one_level} v(xarr.xr14.xc12.sn)={one_level} v(xarr.xr14.xc13.sn)={one_level} v(xarr.xr14.xc14.sn)={one_level} v(xarr.xr14.xc15.sn)={one_level} v(xarr.xr14.xcr.sn)={one_level}
-.ic v(xarr.xr15.xc3.sn)={one_level} v(xarr.xr15.xc4.sn)={one_level} v(xarr.xr15.xc5.sn)={one_level} v(xarr.xr15.xc6.sn)={one_level} v(xarr.xr15.xc7.sn)={one_level} v(xarr.xr15.xc8.sn)={one_level} v(xarr.xr15.xc9.sn)={one_level}
-.ic v(xarr.xr15.xc10.sn)={one_level} v(xarr.xr15.xc11.sn)={one_level} v(xarr.xr15.xc12.sn)={one_level} v(xarr.xr15.xc13.sn)={one_level} v(xarr.xr15.xc14.sn)={one_level} v(xarr.xr15.xc15.sn)={one_level} v(xarr.xr15.xcr.sn)={one_level}
 
 * ------------------------------------------------------------------------------
 * Read and measure
 * ------------------------------------------------------------------------------
+* Margins are clamp currents against an eighth of the reference clamp current,
+* which carries four data cells' worth. The sense signal is SD - SR and the
+* latch signal is the difference at the StrongARM inputs, both at the SAE
+* edge and both signed so that a right decision is positive.
 
 .control
 set num_threads=1
 let vhalf = 0.5*vsup
-let tdone = tstart + 5.5e-9
+save v(q0) v(q1) v(q2) v(q3) v(rph) v(rwl0) v(rwl1) v(rwl8) v(rwl15)
++ v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rblr) v(vrd)
++ v(xsen.sae) v(xsen.vclamp) v(xsen.sr)
++ v(xsen.xs0.sd) v(xsen.xs1.sd) v(xsen.xs2.sd) v(xsen.xs3.sd)
++ v(xsen.xs0.xla.ap) v(xsen.xs0.xla.an) v(xsen.xs1.xla.ap) v(xsen.xs1.xla.an)
++ v(xsen.xs2.xla.ap) v(xsen.xs2.xla.an) v(xsen.xs3.xla.ap) v(xsen.xs3.xla.an)
++ i(vm0) i(vm1) i(vm2) i(vm3) i(vmr)
+tran 50p 17.5n
+
+let worst_ua = 1e6
+let worst_mv = 1e6
+let worst_latch_mv = 1e6
+let errors = 0
+
+* first read, then the second; expect[column] is the bit that row holds
+foreach read 0 1
+  let edge = $read + 1
+  meas tran tsae when v(xsen.sae)=$&vhalf rise=$&edge
+  let tdone = tsae + 2e-9
+  let tsettle = tstart + $read*tcycle + 4.9e-9
+  meas tran iref find i(vmr) at=tsae
+  meas tran sr find v(xsen.sr) at=tsae
+  meas tran sr_end find v(xsen.sr) at=tsettle
+  let trip = iref/8
+  let sr_settle_mv = abs(sr_end - sr)*1e3
+  echo "read{$read}_sr_settle_mv = $&sr_settle_mv"
+  foreach column 0 1 2 3
+    if $read eq 0
+      let expect = ($column eq 0) + ($column eq 2)
+    else
+      let expect = ($column eq 1) + ($column eq 2)
+    end
+    let sign = 2*expect - 1
+    meas tran icell find i(vm{$column}) at=tsae
+    meas tran sd find v(xsen.xs{$column}.sd) at=tsae
+    meas tran ap find v(xsen.xs{$column}.xla.ap) at=tsae
+    meas tran an find v(xsen.xs{$column}.xla.an) at=tsae
+    meas tran qend find v(q{$column}) at=tdone
+    let margin_ua = sign*(icell - trip)*1e6
+    let sense_mv = sign*(sr - sd)*1e3
+    let latch_mv = sign*(ap - an)*1e3
+    let wrong = (expect gt 0.5)*(qend lt 0.8*vsup) + (expect lt 0.5)*(qend gt 0.2*vsup)
+    let errors = errors + wrong
+    let worst_ua = min(worst_ua, margin_ua)
+    let worst_mv = min(worst_mv, sense_mv)
+    let worst_latch_mv = min(worst_latch_mv, latch_mv)
+    echo "read{$read}_col{$column}_ua = $&margin_ua"
+    echo "read{$read}_col{$column}_sense_mv = $&sense_mv"
+    echo "read{$read}_col{$column}_latch_mv = $&latch_mv"
+  end
+end
+
+* bias levels at the first decision
+meas tran tsae0 when v(xsen.sae)=$&vhalf rise=1
 let tdroop = tstart + 0.5e-9
-save v(q0) v(q1) v(q2) v(rph) v(rwl0) v(rwl1) v(rwl8) v(rwl15) v(rbl0) v(rbl1) v(rbl2) v(rblr)
-+ v(xsen.sae) v(xsen.vclamp) v(xsen.xs0.sd) v(xsen.xs2.sd) v(xsen.sr) v(vrd)
-+ i(vm0) i(vm1) i(vm2) i(vmr)
-tran 50p 7n
-
-* decision instant
-meas tran tsae when v(xsen.sae)=$&vhalf rise=1
-meas tran ione  find i(vm0) when v(xsen.sae)=$&vhalf rise=1
-meas tran izero find i(vm1) when v(xsen.sae)=$&vhalf rise=1
-meas tran iweak find i(vm2) when v(xsen.sae)=$&vhalf rise=1
-meas tran iref  find i(vmr) when v(xsen.sae)=$&vhalf rise=1
-
-* bitline and clamp levels at the decision
-meas tran vrd_at   find v(vrd)        when v(xsen.sae)=$&vhalf rise=1
-meas tran vcl_at   find v(xsen.vclamp) when v(xsen.sae)=$&vhalf rise=1
-meas tran rbl0_at  find v(rbl0)       when v(xsen.sae)=$&vhalf rise=1
-meas tran rbl1_at  find v(rbl1)       when v(xsen.sae)=$&vhalf rise=1
-meas tran rbl2_at  find v(rbl2)       when v(xsen.sae)=$&vhalf rise=1
-meas tran sd0_at   find v(xsen.xs0.sd) when v(xsen.sae)=$&vhalf rise=1
-meas tran sd2_at   find v(xsen.xs2.sd) when v(xsen.sae)=$&vhalf rise=1
-
-* deselected word lines, worst droop while the selected row reads
-meas tran rwl1_min  min v(rwl1)  from=$&tdroop to=tsae
-meas tran rwl8_min  min v(rwl8)  from=$&tdroop to=tsae
-meas tran rwl15_min min v(rwl15) from=$&tdroop to=tsae
-
-* latched outputs
-meas tran q0_end find v(q0) at=$&tdone
-meas tran q1_end find v(q1) at=$&tdone
-meas tran q2_end find v(q2) at=$&tdone
-
-* the clamp current flows from the sense block into the array, so it reads
-* positive through the meters
-let trip      = iref/2
-let margin_a  = ione  - trip
-let margin_b  = trip  - izero
-let margin_c  = iweak - trip
-let margin    = min(margin_a, min(margin_b, margin_c))
-let margin_ua = margin*1e6
-let ione_ua   = ione*1e6
-let izero_ua  = izero*1e6
-let iweak_ua  = iweak*1e6
-let iref_ua   = iref*1e6
-
-let err_a  = q0_end lt 0.8*vsup
-let err_b  = q1_end gt 0.2*vsup
-let err_c  = q2_end lt 0.8*vsup
-let errors = err_a + err_b + err_c
+meas tran vrd_at find v(vrd) at=tsae0
+meas tran vcl_at find v(xsen.vclamp) at=tsae0
+meas tran rbl1_at find v(rbl1) at=tsae0
+meas tran rbl2_at find v(rbl2) at=tsae0
+meas tran rbl3_at find v(rbl3) at=tsae0
+meas tran sd2_at find v(xsen.xs2.sd) at=tsae0
+meas tran rwl1_min min v(rwl1) from=$&tdroop to=tsae0
+meas tran rwl8_min min v(rwl8) from=$&tdroop to=tsae0
+meas tran rwl15_min min v(rwl15) from=$&tdroop to=tsae0
+meas tran sd_high max v(xsen.xs3.sd)
 
 let vclamp_over_vrd_mv = (vcl_at - vrd_at)*1e3
-let rbl_error_mv       = min(rbl0_at - vrd_at, min(rbl1_at - vrd_at, rbl2_at - vrd_at))*1e3
-let clamp_vds_mv       = min(sd0_at - rbl0_at, sd2_at - rbl2_at)*1e3
+let zero_rbl_mv        = (max(rbl1_at, rbl3_at) - vrd_at)*1e3
+let rbl_error_mv       = (rbl2_at - vrd_at)*1e3
+let clamp_vds_mv       = (sd2_at - rbl2_at)*1e3
 let droop_mv           = (vrd_at - min(rwl1_min, min(rwl8_min, rwl15_min)))*1e3
 
 echo "errors = $&errors"
-echo "margin_ua = $&margin_ua"
-echo "one_among_zeros_ua = $&ione_ua"
-echo "zero_among_ones_ua = $&izero_ua"
-echo "one_among_ones_ua = $&iweak_ua"
-echo "reference_ua = $&iref_ua"
+echo "margin_ua = $&worst_ua"
+echo "sense_mv = $&worst_mv"
+echo "latch_mv = $&worst_latch_mv"
 echo "vclamp_over_vrd_mv = $&vclamp_over_vrd_mv"
+echo "zero_rbl_mv = $&zero_rbl_mv"
 echo "rbl_error_mv = $&rbl_error_mv"
 echo "clamp_vds_mv = $&clamp_vds_mv"
 echo "rwl_droop_mv = $&droop_mv"
+echo "sd_high_v = $&sd_high"
 .endc
 .end

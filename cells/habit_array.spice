@@ -19,6 +19,19 @@ XM  SN  VSS cap_cmim w=2u l=2u
 .ends habit_array_cell
 
 * ------------------------------------------------------------------------------
+* Reference cell
+* ------------------------------------------------------------------------------
+* Four data cells in one: every device in four fingers of the data cell's width
+* and four times the storage capacitor, so it couples and decays like a data
+* one and draws four times its current, with half its mismatch.
+
+.subckt habit_array_refcell WWL RWL WBL RBL VDD VSS
+XW  WBL WWL SN  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XS  RBL SN  RWL VSS sg13_lv_nmos w=1.2u  l=1.0u  ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u
+XM  SN  VSS cap_cmim w=4u l=4u
+.ends habit_array_refcell
+
+* ------------------------------------------------------------------------------
 * One row: sixteen data cells and the reference cell
 * ------------------------------------------------------------------------------
 
@@ -42,7 +55,7 @@ XC12 WWL RWL WBL12 RBL12 VDD VSS habit_array_cell
 XC13 WWL RWL WBL13 RBL13 VDD VSS habit_array_cell
 XC14 WWL RWL WBL14 RBL14 VDD VSS habit_array_cell
 XC15 WWL RWL WBL15 RBL15 VDD VSS habit_array_cell
-XCR  WWL RWL WBLR  RBLR  VDD VSS habit_array_cell
+XCR  WWL RWL WBLR  RBLR  VDD VSS habit_array_refcell
 .ends habit_array_row
 
 * ------------------------------------------------------------------------------
