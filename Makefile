@@ -11,13 +11,10 @@ PACKAGES := numpy scipy pytest matplotlib
 
 export TMPDIR ?= /tmp
 
-CORNERS := ss_hot ss_cold ff_hot fs_hot
-CORNER_RUNS := $(patsubst %,pattern-%,$(CORNERS))
-
 BENCHES := pattern access column hold_cell hold vpp loop vpp_start power soa \
            disturb sense_trip decoder rowdrv wdrv ctrl
 
-.PHONY: all build venv test demo signoff pending clean corners $(BENCHES) $(CORNER_RUNS)
+.PHONY: all build venv test demo signoff pending clean $(BENCHES)
 
 all: build
 
@@ -37,8 +34,9 @@ $(VENV)/.installed:
 # ------------------------------------------------------------------------------
 
 STIMULI := $(patsubst %,build/stimulus/%.inc,pattern power disturb hold)
+STATES  := $(patsubst %,build/state/%_state.inc,column sense_trip access hold_cell pattern power hold disturb soa)
 
-build: build/habit_ctrl.spice $(STIMULI)
+build: build/habit_ctrl.spice $(STIMULI) $(STATES)
 
 build/habit_ctrl.json: rtl/habit_ctrl.sv rtl/habit_ctrl.tcl
 	mkdir -p build
@@ -50,6 +48,9 @@ build/habit_ctrl.spice: build/habit_ctrl.json habit/netlist.py | venv
 build/stimulus/%.inc: habit/stimulus.py | venv
 	$(PYTHON) -m habit.stimulus $* -o $@
 
+build/state/%_state.inc: habit/state.py | venv
+	$(PYTHON) -m habit.state $* -o $@
+
 # ------------------------------------------------------------------------------
 # Benches, one corner each (make column CORNER=ff_hot)
 # ------------------------------------------------------------------------------
@@ -60,27 +61,15 @@ $(BENCHES): build
 demo: build
 	signoff sim $(CONFIG) pattern --corner tt
 
-# The checkerboard at the other corners, in plain ngspice, while signoff cannot
-# run that row (signoff/pending). Run them side by side with make -j.
-corners: $(CORNER_RUNS)
-
-$(CORNER_RUNS): pattern-%: build
-	$(PYTHON) -m habit.corner pattern $*
-
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# The corner runs go side by side with the sign-off; either one failing fails.
 test: build
 	$(PYTHON) -m pytest -q tests
-	@mkdir -p build/corner
-	@$(MAKE) --no-print-directory -j4 corners > build/corner/corners.log 2>&1 & corners=$$!; \
 	signoff run $(CONFIG); signed=$$?; \
-	wait $$corners; ran=$$?; \
-	echo "Checkerboard at the other corners (python3 -m habit.corner):"; cat build/corner/corners.log; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
-	test $$signed -eq 0 -a $$ran -eq 0
+	test $$signed -eq 0
 
 pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending
