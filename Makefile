@@ -4,6 +4,7 @@
 
 SHELL   := /bin/bash
 CONFIG  := signoff/habit.toml
+ARRAY_CONFIG := signoff/habit_array.toml
 CORNER  ?= tt
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
@@ -17,7 +18,7 @@ CORNER_RUNS := $(patsubst %,pattern-%,$(CORNERS))
 BENCHES := pattern access column hold_cell hold vpp loop vpp_start power soa \
            disturb sense_trip decoder rowdrv wdrv ctrl
 
-.PHONY: all build venv test demo signoff pending clean corners $(BENCHES) $(CORNER_RUNS)
+.PHONY: all build venv test demo signoff pending clean corners layout $(BENCHES) $(CORNER_RUNS)
 
 all: build
 
@@ -38,7 +39,7 @@ $(VENV)/.installed:
 
 STIMULI := $(patsubst %,build/stimulus/%.inc,pattern power disturb hold)
 
-build: build/habit_ctrl.spice $(STIMULI)
+build: build/habit_ctrl.spice $(STIMULI) layout
 
 build/habit_ctrl.json: rtl/habit_ctrl.sv rtl/habit_ctrl.tcl
 	mkdir -p build
@@ -49,6 +50,16 @@ build/habit_ctrl.spice: build/habit_ctrl.json habit/netlist.py | venv
 
 build/stimulus/%.inc: habit/stimulus.py | venv
 	$(PYTHON) -m habit.stimulus $* -o $@
+
+# ------------------------------------------------------------------------------
+# Array layout and its picture
+# ------------------------------------------------------------------------------
+
+# Always redrawn (a few seconds), so that a patched script never meets an old GDS.
+layout:
+	mkdir -p build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/habit_array.py \
+	    -rd gds=build/habit_array.gds -rd png=doc/habit_array.png
 
 # ------------------------------------------------------------------------------
 # Benches, one corner each (make column CORNER=ff_hot)
@@ -77,10 +88,11 @@ test: build
 	@mkdir -p build/corner
 	@$(MAKE) --no-print-directory -j4 corners > build/corner/corners.log 2>&1 & corners=$$!; \
 	signoff run $(CONFIG); signed=$$?; \
+	signoff run $(ARRAY_CONFIG); drawn=$$?; \
 	wait $$corners; ran=$$?; \
 	echo "Checkerboard at the other corners (python3 -m habit.corner):"; cat build/corner/corners.log; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
-	test $$signed -eq 0 -a $$ran -eq 0
+	test $$signed -eq 0 -a $$drawn -eq 0 -a $$ran -eq 0
 
 pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending

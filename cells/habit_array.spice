@@ -32,6 +32,21 @@ XM  SN  VSS cap_cmim w=4u l=4u
 .ends habit_array_refcell
 
 * ------------------------------------------------------------------------------
+* Edge dummy
+* ------------------------------------------------------------------------------
+* The drawn array has a data cell at each end of a row, so that every column,
+* the reference included, sees the same neighbours. Its SN and both bitlines
+* are tied to VSS: a floating dummy node left the extracted macro without an
+* operating point. Only the storage device remains, off, as a load on RWL; the
+* write device and the capacitor are shorted.
+
+.subckt habit_array_dummy WWL RWL VDD VSS
+XW  VSS WWL VSS VDD sg13_lv_pmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS  VSS VSS RWL VSS sg13_lv_nmos w=0.3u  l=1.0u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM  VSS VSS cap_cmim w=2u l=2u
+.ends habit_array_dummy
+
+* ------------------------------------------------------------------------------
 * One row: sixteen data cells and the reference cell
 * ------------------------------------------------------------------------------
 
@@ -56,11 +71,16 @@ XC13 WWL RWL WBL13 RBL13 VDD VSS habit_array_cell
 XC14 WWL RWL WBL14 RBL14 VDD VSS habit_array_cell
 XC15 WWL RWL WBL15 RBL15 VDD VSS habit_array_cell
 XCR  WWL RWL WBLR  RBLR  VDD VSS habit_array_refcell
+* edge dummies of the drawn array
+XD0  WWL RWL VDD VSS habit_array_dummy
+XD1  WWL RWL VDD VSS habit_array_dummy
 .ends habit_array_row
 
 * ------------------------------------------------------------------------------
 * Array
 * ------------------------------------------------------------------------------
+* Word-line and bitline wire loads come from the extracted layout
+* (layout/habit_array.py), so this schematic carries none.
 
 .subckt habit_array
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -102,74 +122,4 @@ XR14 WWL14 RWL14 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 W
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RBLR VDD VSS habit_array_row
 XR15 WWL15 RWL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLR
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RBLR VDD VSS habit_array_row
-
-* bitline wires, 16 cells of 1.5 um pitch
-XCW0  WBL0  VSS cparasitic c=10f
-XCW1  WBL1  VSS cparasitic c=10f
-XCW2  WBL2  VSS cparasitic c=10f
-XCW3  WBL3  VSS cparasitic c=10f
-XCW4  WBL4  VSS cparasitic c=10f
-XCW5  WBL5  VSS cparasitic c=10f
-XCW6  WBL6  VSS cparasitic c=10f
-XCW7  WBL7  VSS cparasitic c=10f
-XCW8  WBL8  VSS cparasitic c=10f
-XCW9  WBL9  VSS cparasitic c=10f
-XCW10 WBL10 VSS cparasitic c=10f
-XCW11 WBL11 VSS cparasitic c=10f
-XCW12 WBL12 VSS cparasitic c=10f
-XCW13 WBL13 VSS cparasitic c=10f
-XCW14 WBL14 VSS cparasitic c=10f
-XCW15 WBL15 VSS cparasitic c=10f
-XCWR  WBLR  VSS cparasitic c=10f
-XCR0  RBL0  VSS cparasitic c=10f
-XCR1  RBL1  VSS cparasitic c=10f
-XCR2  RBL2  VSS cparasitic c=10f
-XCR3  RBL3  VSS cparasitic c=10f
-XCR4  RBL4  VSS cparasitic c=10f
-XCR5  RBL5  VSS cparasitic c=10f
-XCR6  RBL6  VSS cparasitic c=10f
-XCR7  RBL7  VSS cparasitic c=10f
-XCR8  RBL8  VSS cparasitic c=10f
-XCR9  RBL9  VSS cparasitic c=10f
-XCR10 RBL10 VSS cparasitic c=10f
-XCR11 RBL11 VSS cparasitic c=10f
-XCR12 RBL12 VSS cparasitic c=10f
-XCR13 RBL13 VSS cparasitic c=10f
-XCR14 RBL14 VSS cparasitic c=10f
-XCR15 RBL15 VSS cparasitic c=10f
-XCRR  RBLR  VSS cparasitic c=10f
-
-* word-line wires, 17 cells of 2 um pitch
-XCV0  WWL0  VSS cparasitic c=8f
-XCV1  WWL1  VSS cparasitic c=8f
-XCV2  WWL2  VSS cparasitic c=8f
-XCV3  WWL3  VSS cparasitic c=8f
-XCV4  WWL4  VSS cparasitic c=8f
-XCV5  WWL5  VSS cparasitic c=8f
-XCV6  WWL6  VSS cparasitic c=8f
-XCV7  WWL7  VSS cparasitic c=8f
-XCV8  WWL8  VSS cparasitic c=8f
-XCV9  WWL9  VSS cparasitic c=8f
-XCV10 WWL10 VSS cparasitic c=8f
-XCV11 WWL11 VSS cparasitic c=8f
-XCV12 WWL12 VSS cparasitic c=8f
-XCV13 WWL13 VSS cparasitic c=8f
-XCV14 WWL14 VSS cparasitic c=8f
-XCV15 WWL15 VSS cparasitic c=8f
-XCH0  RWL0  VSS cparasitic c=8f
-XCH1  RWL1  VSS cparasitic c=8f
-XCH2  RWL2  VSS cparasitic c=8f
-XCH3  RWL3  VSS cparasitic c=8f
-XCH4  RWL4  VSS cparasitic c=8f
-XCH5  RWL5  VSS cparasitic c=8f
-XCH6  RWL6  VSS cparasitic c=8f
-XCH7  RWL7  VSS cparasitic c=8f
-XCH8  RWL8  VSS cparasitic c=8f
-XCH9  RWL9  VSS cparasitic c=8f
-XCH10 RWL10 VSS cparasitic c=8f
-XCH11 RWL11 VSS cparasitic c=8f
-XCH12 RWL12 VSS cparasitic c=8f
-XCH13 RWL13 VSS cparasitic c=8f
-XCH14 RWL14 VSS cparasitic c=8f
-XCH15 RWL15 VSS cparasitic c=8f
 .ends habit_array
