@@ -4,6 +4,7 @@
 
 SHELL   := /bin/bash
 CONFIG  := signoff/habit.toml
+ARRAY_CONFIG := signoff/habit_array.toml
 CORNER  ?= tt
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
@@ -14,7 +15,7 @@ export TMPDIR ?= /tmp
 BENCHES := pattern access column hold_cell hold vpp loop vpp_start power soa \
            disturb sense_trip decoder rowdrv wdrv ctrl
 
-.PHONY: all build venv test demo signoff pending clean $(BENCHES)
+.PHONY: all build venv test demo signoff pending clean layout $(BENCHES)
 
 all: build
 
@@ -36,7 +37,7 @@ $(VENV)/.installed:
 STIMULI := $(patsubst %,build/stimulus/%.inc,pattern power disturb hold)
 STATES  := $(patsubst %,build/state/%_state.inc,column sense_trip access hold_cell pattern power hold disturb soa)
 
-build: build/habit_ctrl.spice $(STIMULI) $(STATES)
+build: build/habit_ctrl.spice $(STIMULI) $(STATES) layout
 
 build/habit_ctrl.json: rtl/habit_ctrl.sv rtl/habit_ctrl.tcl
 	mkdir -p build
@@ -50,6 +51,16 @@ build/stimulus/%.inc: habit/stimulus.py | venv
 
 build/state/%_state.inc: habit/state.py | venv
 	$(PYTHON) -m habit.state $* -o $@
+
+# ------------------------------------------------------------------------------
+# Array layout and its picture
+# ------------------------------------------------------------------------------
+
+# Always redrawn (a few seconds), so that a patched script never meets an old GDS.
+layout:
+	mkdir -p build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/habit_array.py \
+	    -rd gds=build/habit_array.gds -rd png=doc/habit_array.png
 
 # ------------------------------------------------------------------------------
 # Benches, one corner each (make column CORNER=ff_hot)
@@ -68,8 +79,9 @@ demo: build
 test: build
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG); signed=$$?; \
+	signoff run $(ARRAY_CONFIG); drawn=$$?; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
-	test $$signed -eq 0
+	test $$signed -eq 0 -a $$drawn -eq 0
 
 pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending
