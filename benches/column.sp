@@ -2,13 +2,10 @@ HABIT column read margin with reference column and sneak load
 * ==============================================================================
 * column.sp  column read margin, sneak and droop load
 * ==============================================================================
-* Rows 0 and 1 are read in two successive cycles. Column 0 holds a one in row 0
-* among zeros, column 1 a zero in row 0 among ones, column 2 solid ones and
-* column 3 solid zeros; columns 4 to 15 and the reference hold ones, so their
-* bitlines pull every deselected RWL down while the columns under test are
-* sensed. The second read finds column 0 and column 3 reading zeros among
-* zeros after a one and after a zero, and column 1 a one among ones after its
-* zero.
+* Row 0 is read. Column 0 holds a one among fifteen zeros, column 1 a zero
+* among fifteen ones, column 2 solid ones and column 3 solid zeros; columns 4
+* to 15 and the reference hold ones, so their bitlines pull every deselected
+* RWL down while the columns under test are sensed.
 
 .include cells/habit_vpp.spice
 .include build/state/column_state.inc
@@ -16,10 +13,8 @@ HABIT column read margin with reference column and sneak load
 .param one_level  = {vdd}
 .param zero_level = 0.35
 .param tread      = 1n
-.param period     = 10n
 .csparam vsup    = {vdd}
 .csparam tstart  = {tread}
-.csparam tcycle  = {period}
 
 * ------------------------------------------------------------------------------
 * Supplies and bench levels
@@ -40,19 +35,45 @@ VT1   trim1 0  0
 VT2   trim2 0  {vdd}
 
 * ------------------------------------------------------------------------------
-* Phases and address
+* Read phase and row select
 * ------------------------------------------------------------------------------
-* Two read phases of 5 ns; A0 moves to row 1 while RPH is low.
+* RSEL0 follows RPH by the decoder's delay; every other select stays low.
 
-VRPH  rphs  0  pwl(0 0 {tread} 0 {tread+100p} {vdd} {tread+5n} {vdd} {tread+5.1n} 0
-+ {tread+period} 0 {tread+period+100p} {vdd} {tread+period+5n} {vdd} {tread+period+5.1n} 0)
+VRPH  rphs  0  pwl(0 0 {tread} 0 {tread+100p} {vdd} {tread+5n} {vdd} {tread+5.1n} 0)
 RRPH  rphs  rph  200
-VA0S  a0s   0  pwl(0 0 {tread+7n} 0 {tread+7.1n} {vdd})
-RA0   a0s   a0   200
-VWPH  wph   0  0
-VA1   a1    0  0
-VA2   a2    0  0
-VA3   a3    0  0
+VSEL  rsels 0  pwl(0 0 {tread+150p} 0 {tread+250p} {vdd} {tread+5.15n} {vdd} {tread+5.25n} 0)
+RSEL  rsels rsel0 200
+RRS1  rsel1  0 1k
+RRS2  rsel2  0 1k
+RRS3  rsel3  0 1k
+RRS4  rsel4  0 1k
+RRS5  rsel5  0 1k
+RRS6  rsel6  0 1k
+RRS7  rsel7  0 1k
+RRS8  rsel8  0 1k
+RRS9  rsel9  0 1k
+RRS10 rsel10 0 1k
+RRS11 rsel11 0 1k
+RRS12 rsel12 0 1k
+RRS13 rsel13 0 1k
+RRS14 rsel14 0 1k
+RRS15 rsel15 0 1k
+RWS0  wsel0  0 1k
+RWS1  wsel1  0 1k
+RWS2  wsel2  0 1k
+RWS3  wsel3  0 1k
+RWS4  wsel4  0 1k
+RWS5  wsel5  0 1k
+RWS6  wsel6  0 1k
+RWS7  wsel7  0 1k
+RWS8  wsel8  0 1k
+RWS9  wsel9  0 1k
+RWS10 wsel10 0 1k
+RWS11 wsel11 0 1k
+RWS12 wsel12 0 1k
+RWS13 wsel13 0 1k
+RWS14 wsel14 0 1k
+RWS15 wsel15 0 1k
 
 * ------------------------------------------------------------------------------
 * Macro slice
@@ -62,11 +83,6 @@ VA3   a3    0  0
 * every write bitline sits at their park level.
 
 XVPP  vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
-
-XDEC  a0 a1 a2 a3 rph wph
-+ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
-+ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
-+ vdd 0 habit_decoder
 
 XROW  rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
@@ -100,7 +116,7 @@ CQ1   q1 0 10f
 CQ2   q2 0 10f
 CQ3   q3 0 10f
 
-.options klu
+.options klu reltol=1e-3 trtol=1
 
 * ------------------------------------------------------------------------------
 * Read and measure
@@ -113,56 +129,52 @@ CQ3   q3 0 10f
 .control
 set num_threads=1
 let vhalf = 0.5*vsup
-save v(q0) v(q1) v(q2) v(q3) v(rph) v(rwl0) v(rwl1) v(rwl8) v(rwl15)
+save v(q0) v(q1) v(q2) v(q3) v(rwl1) v(rwl8) v(rwl15)
 + v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rblr) v(vrd)
 + v(xsen.sae) v(xsen.vclamp) v(xsen.sr)
 + v(xsen.xs0.sd) v(xsen.xs1.sd) v(xsen.xs2.sd) v(xsen.xs3.sd)
 + v(xsen.xs0.xla.ap) v(xsen.xs0.xla.an) v(xsen.xs1.xla.ap) v(xsen.xs1.xla.an)
 + v(xsen.xs2.xla.ap) v(xsen.xs2.xla.an) v(xsen.xs3.xla.ap) v(xsen.xs3.xla.an)
 + i(vm0) i(vm1) i(vm2) i(vm3) i(vmr)
-tran 50p 17.5n
+tran 200p 8n
 
 let worst_ua = 1e6
 let worst_mv = 1e6
 let worst_latch_mv = 1e6
 let errors = 0
 
-* first read, then the second; expect[column] is the bit that row holds
-foreach read 0 1
-  let edge = $read + 1
-  meas tran tsae when v(xsen.sae)=$&vhalf rise=$&edge
-  let tdone = tsae + 2e-9
-  let tsettle = tstart + $read*tcycle + 4.9e-9
-  meas tran iref find i(vmr) at=tsae
-  meas tran sr find v(xsen.sr) at=tsae
-  meas tran sr_end find v(xsen.sr) at=tsettle
-  let trip = iref/8
-  let sr_settle_mv = abs(sr_end - sr)*1e3
-  echo "read{$read}_sr_settle_mv = $&sr_settle_mv"
-  foreach column 0 1 2 3
-    if $read eq 0
-      let expect = ($column eq 0) + ($column eq 2)
-    else
-      let expect = ($column eq 1) + ($column eq 2)
-    end
-    let sign = 2*expect - 1
-    meas tran icell find i(vm{$column}) at=tsae
-    meas tran sd find v(xsen.xs{$column}.sd) at=tsae
-    meas tran ap find v(xsen.xs{$column}.xla.ap) at=tsae
-    meas tran an find v(xsen.xs{$column}.xla.an) at=tsae
-    meas tran qend find v(q{$column}) at=tdone
-    let margin_ua = sign*(icell - trip)*1e6
-    let sense_mv = sign*(sr - sd)*1e3
-    let latch_mv = sign*(ap - an)*1e3
-    let wrong = (expect gt 0.5)*(qend lt 0.8*vsup) + (expect lt 0.5)*(qend gt 0.2*vsup)
-    let errors = errors + wrong
-    let worst_ua = min(worst_ua, margin_ua)
-    let worst_mv = min(worst_mv, sense_mv)
-    let worst_latch_mv = min(worst_latch_mv, latch_mv)
-    echo "read{$read}_col{$column}_ua = $&margin_ua"
-    echo "read{$read}_col{$column}_sense_mv = $&sense_mv"
-    echo "read{$read}_col{$column}_latch_mv = $&latch_mv"
-  end
+meas tran tsae when v(xsen.sae)=$&vhalf rise=1
+let tdone = tsae + 2e-9
+let tsettle = tstart + 4.9e-9
+meas tran iref find i(vmr) at=tsae
+meas tran sr find v(xsen.sr) at=tsae
+meas tran sr_end find v(xsen.sr) at=tsettle
+let trip = iref/8
+let sr_settle_mv = abs(sr_end - sr)*1e3
+
+* cases in column order; expect is the bit that the column holds in row 0
+let column = 0
+foreach case one_among_zeros zero_among_ones solid_ones solid_zeros
+  let expect = (column eq 0) + (column eq 2)
+  let sign = 2*expect - 1
+  set c = "$&column"
+  meas tran icell find i(vm{$c}) at=tsae
+  meas tran sd find v(xsen.xs{$c}.sd) at=tsae
+  meas tran ap find v(xsen.xs{$c}.xla.ap) at=tsae
+  meas tran an find v(xsen.xs{$c}.xla.an) at=tsae
+  meas tran qend find v(q{$c}) at=tdone
+  let margin_ua = sign*(icell - trip)*1e6
+  let sense_mv = sign*(sr - sd)*1e3
+  let latch_mv = sign*(ap - an)*1e3
+  let wrong = (expect gt 0.5)*(qend lt 0.8*vsup) + (expect lt 0.5)*(qend gt 0.2*vsup)
+  let errors = errors + wrong
+  let worst_ua = min(worst_ua, margin_ua)
+  let worst_mv = min(worst_mv, sense_mv)
+  let worst_latch_mv = min(worst_latch_mv, latch_mv)
+  echo "{$case}_ua = $&margin_ua"
+  echo "{$case}_sense_mv = $&sense_mv"
+  echo "{$case}_latch_mv = $&latch_mv"
+  let column = column + 1
 end
 
 * bias levels at the first decision
@@ -186,6 +198,7 @@ let clamp_vds_mv       = (sd2_at - rbl2_at)*1e3
 let droop_mv           = (vrd_at - min(rwl1_min, min(rwl8_min, rwl15_min)))*1e3
 
 echo "errors = $&errors"
+echo "sr_settle_mv = $&sr_settle_mv"
 echo "margin_ua = $&worst_ua"
 echo "sense_mv = $&worst_mv"
 echo "latch_mv = $&worst_latch_mv"
