@@ -306,3 +306,87 @@ ramp VPP follows VDD18 up to 1.79 V at tt and 1.88 V at ff_hot for 0.3 to
 0.4 us, so every write PMOS gate briefly sees more than its 1.6 V rating; a
 10 us ramp still overshoots by about 120 mV at code 7. The vpp_start row
 passes. A soft start, or a supply ramp rate in the datasheet, is still needed.
+
+5. Read path, second cut
+========================
+
+5.1 Scheme
+----------
+
+The first cut's gate-grounded PMOS loads gave the sense node about 6 mV per uA
+of margin (measured SD - SR at SAE, 34 to 141 mV over the column bench's cases
+and corners), and the reference node carried two loads and sixteen latch
+inputs, so it settled differently from a data node. The second cut keeps each
+column's clamp, the shared diode-connected replica, the StrongARM latch and
+the comparison with the reference column, and changes what lies between the
+clamp and the latch.
+
+Each column front end has four parts. The clamp (12 um / 0.5 um) holds RBL near
+VRD. A resistive sink (about 24 kohm of rppd and an NMOS switch) draws I_b,
+about 25 uA at VRD, so that no bias line is switched at the start of a read.
+The load is a 26 kohm rppd from a rail VL to the sense node SD. VL is VDD18
+through one lv PMOS rail switch whose gate is bootstrapped one VDD swing below
+VDD18 during the read, which gives the load about 1.6 V of headroom at ss and
+keeps every device within VDD18 - VDD + 0.6 V. In idle an NMOS park ties SD to
+VRD, the clamp carries no current and RBL rests at VRD. The sinks and parks
+follow RPH two gates later, once VL is up.
+
+The reference node SR carries eight identical front ends: four on the
+reference bitline, whose cells are four data cells wide (every device in four
+fingers of the data width, four times the storage capacitor), and four on a
+bitline with no cells. The reference bitline then carries four times the
+current of a data one among ones, with the same bitline dip, sneak current,
+read coupling and decay, and SR is an exact eighth-scale image of a data
+column whose cell draws half a one among ones of the same age. The trip point
+is therefore half a one among ones at every corner and at any time of the
+decision, as long as SR carries eight times SD's capacitance. The sixteen
+preamplifier inputs on SR are two for each of its eight front ends, so the
+ratio holds within about 9 % without trimming, and the two nodes settle alike.
+
+A static NMOS preamplifier per column (pair 1.2 um / 0.5 um, 50 kohm rppd
+loads) compares SD with SR and keeps the StrongARM kickback off SR. It replaces
+the two preamplifier stages of 1.8.
+
+5.2 Figures
+-----------
+
+The table gives the column bench at the five corners, nominal devices, with
+the extracted array and trtol = 1 (runs of benches/column.sp). Margins are
+clamp currents against an eighth of the reference clamp current, the sense
+signal is SD - SR and the latch signal is the difference at the StrongARM
+inputs, all at the SAE edge and positive for a right decision.
+
+5.3 Failures met on the way
+---------------------------
+
+A resistive load from VDD alone, without the rail, left only about 0.4 V at
+1.08 V for I_b and the signal, so the sense node moved about 10 mV per uA and
+the first preamplifier's offset referred to 0.7 uA. The VDD18 rail moved the
+load's headroom to 1 V.
+
+A first reference node with two front ends carried the sixteen preamplifier
+inputs on twice a data node's load, and settled 1.05 ns against 0.6 ns for a
+data node (tt), so it was 50 mV short of its level at SAE. Eight front ends
+put two preamplifier inputs on each, and the reference cells four data cells
+wide supply the current that four of them need.
+
+An hv level shifter of the row driver's kind switched the rail 1.5 ns after
+RPH at ss_cold, later than the read needs. The rail switch is an lv PMOS with
+a bootstrapped gate instead. A version with two cross-coupled bootstrap nodes
+left the second node near ground after power-up, with 1.6 to 1.9 V across two
+restore devices until the first read, and let it drift during a stopped clock
+(design review R9, R10). A single restore PMOS with its gate at VDD clamps the
+bootstrap node to VDD18 from above and only trickles into it during a read.
+
+At the start of a read the sense nodes of every column rise from VRD, and the
+clamp gates coupled VCLAMP up by about 60 mV at ff_hot, from which the replica
+took several nanoseconds to recover (R11). VCLAMP now carries 12 pF of MOS
+capacitance.
+
+The replica current follows (VDD18 - VCLAMP)/R while a sink follows VRD/R, so a
+zero column sits between 15 mV below VRD at ss and a few millivolts above it at
+ff_hot (R12). A replica fed from a quarter-size copy of a zero column's front
+end through an hv mirror was tried: the 3 um replica needed 33 mV more gate
+voltage than the 12 um clamp at the same current density, and a full-width
+copy would draw 48 uA from VDD18 at all times. The replica is therefore an rppd
+from VDD18 at about 0.6 of the column's density, centred on ff_hot.

@@ -153,3 +153,150 @@ the design as built.
      - The vpp and loop benches measure each code and the phase margin both
        at idle and with the row drivers' write current, and print the worse.
      - vpp, loop
+
+3. Repairs of the first cut
+===========================
+
+The first cut was read as a designer reads it, its benches were run at single
+corners, and short decks were simulated where a cause was in doubt. The table
+lists the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The checkerboard row stopped at every corner in ``signoff run``:
+       habit_ctrl had only a netlist key, and the fixed-supply check reads a
+       cell's ports from its schematic.
+     - high
+     - The Yosys gate netlist is habit_ctrl's schematic. The plain-ngspice
+       corner runner is removed.
+     - checkerboard row at all five corners
+   * - F2
+     - With trtol = 1 the disturb bench read 225 of 512 bits wrong at tt;
+       every all-zero column read ones from the second read on. The sense
+       node moved about 6 mV per uA of margin.
+     - high
+     - Cause: the idle park of each sense node went to a local net (F4), so
+       zero columns floated up between reads (design notes 1.17). New read
+       path (design notes 5): resistive front ends from a switched VDD18
+       rail, a reference node of eight front ends with reference cells four
+       data cells wide, one static preamplifier.
+     - column_mismatch, retention_mismatch, disturb, sense_trip; the column
+       bench reads solid zeros and solid ones
+   * - F3
+     - Decisions repeated at ff_hot with reltol 2e-3, default trtol and a
+       0.1 ns step limit.
+     - high
+     - Every macro bench runs with trtol = 1 and a 200 ps step limit; looser
+       settings read 8 to 24 of 64 bits wrong in an 8-cycle ff_hot deck.
+     - checkerboard at ff_hot; one tighter run of each macro bench
+   * - F4
+     - habit_sense_column used VRD without the port.
+     - medium
+     - The front end has VRD as a port; a unit test fails on any subcircuit
+       that uses a supply name it does not have as a port, or that leaves a
+       net with one connection.
+     - tests/test_cells.py
+   * - F5
+     - The hold benches stepped at 1 ns through the 20 us hold.
+     - medium
+     - Time points are paced only where the macro switches; the stopped
+       clock runs with no step limit.
+     - CPU table in the README
+   * - F6
+     - CI took 359 CPU-minutes.
+     - high
+     - See the CPU table in the README.
+     - clean-clone run
+   * - F7
+     - VPP followed the rail to 1.79 to 1.88 V at power-up.
+     - high
+     - See design notes 4.4.
+     - project row vpp_peak, vpp_startup
+   * - F8
+     - Resistors stood in for the write drivers in the column bench, and 70
+       lines of .ic and .nodeset were copied into eight benches.
+     - low
+     - habit_wdrv with DEN low loads the write bitlines; the state of every
+       bench is generated once by habit.state.
+     - reading of the benches
+
+4. Review of the second read path
+=================================
+
+The new sense scheme was written down and reviewed, before it was built into
+the benches, by a reviewer who had only the specification and the scheme. The
+reviewer rebuilt it in ngspice from the description and worked the requested
+cases: 1.08 V and ss_cold, ff_hot with solid ones and solid zeros, 40 mismatch
+samples, and the read after a write, a long idle and a stopped clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Power-up with RPH low: the second bootstrap node of the rail switch
+       sat near 0 V until the first read, with 1.62 to 1.90 V across two
+       restore PMOS devices.
+     - high
+     - The second node is removed. One restore PMOS, gate at VDD, clamps the
+       rail-switch gate to VDD18 from above.
+     - soa bench (idle and read states at ff_hot)
+   * - R10
+     - A 20 us stopped clock: the second bootstrap node drifted up and the
+       first read then put up to 2.1 V across a restore device.
+     - medium
+     - As R9: the gate node is held at VDD18 statically in idle.
+     - hold bench, soa idle state
+   * - R11
+     - ff_hot, all columns: the sense nodes' rise at the start of a read
+       kicked VCLAMP up by 60 mV, still 22 mV at the decision.
+     - medium
+     - 12 pF of MOS capacitance on VCLAMP.
+     - column bench (zero_rbl_mv, sr_settle_mv) at five corners
+   * - R12
+     - The replica current follows VDD18 and the sinks follow VRD: a zero
+       column sits from -11 mV (ss_cold) to +14 mV (ff_hot) from VRD.
+     - medium
+     - The replica is centred on ff_hot, the worst case for a zero, so zero
+       columns sit at or below VRD. A tracking replica was tried and dropped
+       (design notes 5.3).
+     - column bench zero_rbl_mv at five corners
+   * - R13
+     - No droop budget; a 2 um pull-up gave 38 mV of droop at ff_hot.
+     - medium
+     - None needed: the pull-up is 36 um with its n-well at VRD (R7). The
+       column bench holds columns 4 to 15 at ones and prints the droop.
+     - project row rwl_droop
+   * - R14
+     - The mismatch budget left out the clamp, the largest single term
+       (about 7 mV at SD).
+     - low
+     - Measured in the 40-sample runs; see the README's margin statistics.
+     - column_mismatch
+   * - R15
+     - A fresh one among zeros pulls SD below the clamp's saturation and its
+       bitline 80 to 110 mV below VRD.
+     - low
+     - No circuit change: the weakest one among ones sets the load, and a one
+       among zeros has no unselected ones to feed sneak current. The claim
+       that every clamp stays saturated is dropped.
+     - column bench (one_among_zeros), disturb
+   * - R16
+     - A 64-cycle checkerboard costs at least about 9 CPU-minutes a corner;
+       a hold stepped at 10 ps would take hours.
+     - low
+     - Holds run with no step limit; see the CPU table in the README.
+     - CPU table in the README
