@@ -354,10 +354,51 @@ The table gives the column bench at the five corners, nominal devices, with
 the extracted array and trtol = 1 (runs of benches/column.sp). Margins are
 clamp currents against an eighth of the reference clamp current, the sense
 signal is SD - SR and the latch signal is the difference at the StrongARM
-inputs, all at the SAE edge and positive for a right decision.
+inputs, all at the SAE edge and positive for a right decision. The last line
+gives the first cut's sense signal for the same cases (scratch runs of its
+column bench with SD - SR measured at SAE).
+
+==============================  ======  ======  =======  ======  ======
+Figure                          tt      ss_hot  ss_cold  ff_hot  fs_hot
+==============================  ======  ======  =======  ======  ======
+One among zeros (uA)            19.4    9.8     11.8     21.2    13.6
+Zero among ones (uA)            6.3     4.6     6.4      5.1     4.9
+Solid ones (uA)                 5.5     4.4     6.1      5.9     4.5
+Solid zeros (uA)                6.5     4.7     6.6      6.5     4.6
+Sense, one among zeros (mV)     415     268     313      417     320
+Sense, zero among ones (mV)     154     130     179      113     123
+Sense, solid ones (mV)          126     120     162      115     108
+Sense, solid zeros (mV)         160     134     185      138     118
+Latch, smallest (mV)            326     264     396      257     227
+SR short of its level (mV)      7.3     3.7     3.7      11.1    5.4
+Zero column RBL - VRD (mV)      -3.1    -0.6    -0.8     3.3     -3.9
+First cut, sense (mV)           34-104  35-83   40-81    36-91   36-141
+==============================  ======  ======  =======  ======  ======
+
+The smallest sense signal is 108 to 162 mV, 2.0 to 4.6 times the first cut's
+for the same case. The aim of five times was not reached. The load drops
+I_b + I_cell across one resistor, so the signal of a margin dI is at most the
+load's headroom (about 1 V) times dI/(I_b + I_cell), about 150 mV; five times
+the first cut at fs_hot would need 300 mV for a zero among ones. A current
+source for I_b from VDD18 would lift that bound, but every switched current
+source tried here kicked its bias line at the start of a read (5.3). SR is
+short of its final level by at most a tenth of the smallest signal (ff_hot,
+11.1 mV against 113 mV).
+
+Over 40 mismatch samples at ss_hot (signoff sim of the column bench, extracted
+array), no read was wrong; the worst margin of each sample had a mean of
+4.31 uA and a standard deviation of 0.18 uA (23 standard deviations), and the
+worst sense signal 118 mV and 6.1 mV (19 standard deviations).
 
 5.3 Failures met on the way
 ---------------------------
+
+The first prototype drew I_b through NMOS mirrors on a shared VBN line, as the
+first cut did, with a PMOS current source from VDD supplying I_b at each sense
+node. Both kinds switched on at every read, and the change of their channel
+charge moved VBN by 86 mV (tt), so I_b rose by about 40 % during the read and
+every sense node fell below VRD. The sinks are now rppd resistors, which have
+no bias line to kick.
 
 A resistive load from VDD alone, without the rail, left only about 0.4 V at
 1.08 V for I_b and the signal, so the sense node moved about 10 mV per uA and
