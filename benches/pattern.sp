@@ -71,7 +71,7 @@ CQ15  q15 0 10f
 * stepping across the StrongARM regeneration, which loose truncation control
 * did at ff_hot and latched the previous decision again.
 
-.options klu reltol=1e-3 trtol=1
+.options klu reltol=2e-3 trtol=1
 
 * ------------------------------------------------------------------------------
 * Run and compare
