@@ -197,6 +197,80 @@ in. The bench inputs printed times with six significant digits, so after the
 20179.95 ns and 20180.05 ns became one. Times are now printed with ten
 digits, and a unit test checks that every source's time points rise.
 
+1.17 Sense nodes of zero columns left floating
+----------------------------------------------
+
+With trtol = 1, which resolves the StrongARM regeneration, the disturb bench
+read 225 of 512 bits wrong at tt. In the half with solid zeros the first read
+was right, and from the second read on every column that held only zeros read
+a one. Column 9, which holds the lone one, read right in every row. The park
+device of 1.6 connects each data sense node to VRD, but VRD was not a port of
+habit_sense_column, so inside each column it was a local net that reached
+nothing else. The sense node of every data column floated in idle.
+
+At the end of a read the sinks turn off before the loads, so the sense node of
+a zero column rose to VDD and stayed there, and its clamp charged the bitline
+to 0.79 V. A column with no conducting cell has nothing else on its bitline,
+whereas the unselected one of column 9 holds its bitline near VRD. When the
+next read started, fifteen sense nodes and bitlines fell together and pulled
+the shared VCLAMP down through the clamp gates, and it was still 41 mV low
+when SAE rose. The reference bitline then sat 45 mV below VRD instead of
+22 mV, its fifteen unselected ones supplied part of the reference sink
+current from their word lines, and the reference sense node rose by 62 mV.
+The zero columns were left with 3 to 7 mV at the sense node, and their latch
+inputs were 39 to 66 mV the wrong way. This is the reference overshoot of
+1.14. The preamplifiers play no part, because CEN returns all four of their
+outputs to within 1 mV of VDD between reads.
+
+A short deck on the first cut's cells read rows 0, 1, 2 and 5 in back-to-back
+cycles from solid zeros with a one in row 5 of column 9. It gave the following
+levels at tt (schematic, trtol = 1, 20 ps step limit), for column 0 when SAE
+rose and for the idle levels just before RPH rose, with the first cut as it
+was and with VRD added as a port of habit_sense_column.
+
+============================  ======  ======  ======  ======  ======  ======
+Quantity                      Floating park           VRD port
+----------------------------  ----------------------  ----------------------
+Read                          1       2       3       1       2       3
+============================  ======  ======  ======  ======  ======  ======
+Idle sense node (mV)          568     1204    1211    600     713     714
+Idle bitline (mV)             568     786     786     600     762     761
+VCLAMP at SAE (mV)            975     934     936     974     966     966
+Reference bitline - VRD (mV)  -22     -45     -42     -23     -25     -24
+Reference sense node (mV)     980     1042    1045    982     1005    1010
+Sense node - reference (mV)   58      3       7       55      43      45
+Latch input B2 - B1 (mV)      380     -66     -39     370     240     243
+Zero columns read wrong       0       15      15      0       0       0
+============================  ======  ======  ======  ======  ======  ======
+
+With the floating park 45 of 64 bits read wrong, and with the port none. A
+10 ps step limit changed no level by more than 0.15 mV. With the port, the
+bitline of a zero column still rested 160 mV above VRD after the 5 ns idle,
+because the 0.3 um park brought the sense node back only to 0.71 V in that
+time. A unit test now fails on any subcircuit that uses a supply name that is
+not one of its ports, or that has a net with a single connection. The second
+cut (section 5) keeps the park, with VRD as a port of its front end, and
+releases it only with the sinks.
+
+The table below gives the first cut's disturb bench with the port in place
+(schematic, 64 cycles), against the figures before it.
+
+===========  ==================  ====================  =====================
+Corner       Numerics            Bits wrong, before    Bits wrong, VRD port
+===========  ==================  ====================  =====================
+tt           bench settings      9                     0
+tt           trtol = 1           225                   0
+ff_hot       bench settings      144                   31
+ff_hot       trtol = 1           not run               0
+===========  ==================  ====================  =====================
+
+The 31 bits at ff_hot lie in the half with solid ones. In the reads of rows 1
+and 15 every column that holds only ones read a zero, and the same reads
+(rows 0, 1 and 15, 33 bits) failed before the change. With trtol = 1 these
+reads are right, so the bench's own time step still crossed the StrongARM
+regeneration at ff_hot, as in 1.11. Every macro bench now runs with
+trtol = 1 (section 6).
+
 2. Row decoder, row drivers and write drivers
 =============================================
 
