@@ -85,14 +85,24 @@ def chunks(words, size=6):
     return [words[index:index + size] for index in range(0, len(words), size)]
 
 
+def storage_node(prefix, row, column):
+    """Storage node as the extracted array names it (xr0/xc1/sn becomes xr0_xc1_sn).
+
+    The benches simulate the drawn array's extracted netlist, and signoff maps
+    schematic paths onto it only for a top-level instance, so the flat name is
+    written out for the instance inside the macro too.
+    """
+    return f"{prefix}xarr.xr{row}_xc{column}_sn"
+
+
 def cell_lines(prefix, levels, reference):
     if len(levels) != ROWS or any(len(row) != COLUMNS for row in levels):
         raise StateError("the array needs 16 rows of 16 levels")
     words = []
     for row in range(ROWS):
         for column in range(COLUMNS):
-            words.append(f"v({prefix}xarr.xr{row}.xc{column}.sn)={levels[row][column]}")
-        words.append(f"v({prefix}xarr.xr{row}.xcr.sn)={reference}")
+            words.append(f"v({storage_node(prefix, row, column)})={levels[row][column]}")
+        words.append(f"v({storage_node(prefix, row, 'r')})={reference}")
     return [".ic " + " ".join(group) for group in chunks(words)]
 
 
@@ -120,7 +130,7 @@ def row_hints(prefix):
 def sense_hints(prefix):
     base = f"{prefix}xsen."
     idle = {"d1": HIGH, "d2": LOW, "d3": HIGH, "d4": LOW, "saeb": HIGH, "sae": LOW,
-            "rphb": HIGH, "rphx": HIGH, "rphd": LOW, "rphdb": HIGH, "bda": HIGH, "bdb": LOW,
+            "rphb": HIGH, "rphx": HIGH, "rphd": LOW, "rphdb": HIGH, "bda": HIGH,
             "ce1": LOW, "ce2": HIGH, "cen": LOW, "lg": "{vdd18}", "vl": "{vrd}", "sr": "{vrd}",
             "rblx": "{vrd}", "vclamp": "{vrd+0.35}"}
     words = [f"v({base}{node})={level}" for node, level in idle.items()]

@@ -23,13 +23,13 @@ def ic_levels(lines):
 
 def test_column_data_cases():
     levels = ic_levels(state.cell_lines("", state.grid(state.column_data), state.ONE))
-    assert levels["xarr.xr0.xc0.sn"] == state.ONE
-    assert levels["xarr.xr1.xc0.sn"] == state.ZERO
-    assert levels["xarr.xr0.xc1.sn"] == state.ZERO
-    assert levels["xarr.xr15.xc1.sn"] == state.ONE
-    assert levels["xarr.xr7.xc2.sn"] == state.ONE
-    assert levels["xarr.xr7.xc3.sn"] == state.ZERO
-    assert levels["xarr.xr9.xcr.sn"] == state.ONE
+    assert levels["xarr.xr0_xc0_sn"] == state.ONE
+    assert levels["xarr.xr1_xc0_sn"] == state.ZERO
+    assert levels["xarr.xr0_xc1_sn"] == state.ZERO
+    assert levels["xarr.xr15_xc1_sn"] == state.ONE
+    assert levels["xarr.xr7_xc2_sn"] == state.ONE
+    assert levels["xarr.xr7_xc3_sn"] == state.ZERO
+    assert levels["xarr.xr9_xcr_sn"] == state.ONE
     assert len(levels) == 16 * 17
 
 
