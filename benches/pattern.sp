@@ -67,11 +67,12 @@ CQ15  q15 0 10f
 * Numerics
 * ------------------------------------------------------------------------------
 * Every cell starts opposite to the first value written to it, and every
-* reference cell at zero (state include). trtol = 1 keeps the integrator from
-* stepping across the StrongARM regeneration, which loose truncation control
-* did at ff_hot and latched the previous decision again.
+* reference cell at zero (state include). trtol = 1 and reltol = 1e-3 put at
+* least a dozen time points through each StrongARM regeneration at ff_hot, the
+* fastest corner; looser truncation control stepped across it there and latched
+* wrong decisions.
 
-.options klu reltol=2e-3 trtol=1
+.options klu reltol=1e-3 trtol=1
 
 * ------------------------------------------------------------------------------
 * Run and compare
@@ -80,6 +81,7 @@ CQ15  q15 0 10f
 .control
 set num_threads=1
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vpp
++ v(xmac.xsen.sae) v(xmac.xsen.xs0.xla.outp) v(xmac.xsen.xs0.xla.outn)
 let tstop = first + 64*cycle
 tran 200p $&tstop
 
@@ -100,12 +102,28 @@ foreach n 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 48 49 50 51 52 53 54 5
   end
 end
 
+* time points through each regeneration of column 0, from SAE at 10 % of VDD
+* to outputs 90 % apart
+let vlo = 0.1*vsup
+let vhi = 0.9*vsup
+let split = abs(v(xmac.xsen.xs0.xla.outp) - v(xmac.xsen.xs0.xla.outn))
+let regen_points = 1e6
+let read = 1
+while read le 32
+  meas tran tsae when v(xmac.xsen.sae)=$&vlo rise=$&read
+  meas tran tsplit when split=$&vhi rise=$&read
+  let inside = (time ge tsae)*(time le tsplit)
+  let regen_points = min(regen_points, mean(inside)*length(inside))
+  let read = read + 1
+end
+
 meas tran vpp_idle find v(vpp) at=$&first
 meas tran vpp_low  min  v(vpp) from=$&first to=$&tstop
 let vpp_droop_mv = (vpp_idle - vpp_low)*1e3
 
 echo "errors = $&errors"
 echo "bits_checked = $&checked"
+echo "regen_points = $&regen_points"
 echo "vpp_write_droop_mv = $&vpp_droop_mv"
 .endc
 .end
