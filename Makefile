@@ -15,7 +15,7 @@ export TMPDIR ?= /tmp
 BENCHES := pattern access column hold_cell hold vpp loop vpp_start power soa \
            disturb sense_trip decoder rowdrv wdrv ctrl
 
-.PHONY: all build venv test demo signoff pending clean layout $(BENCHES)
+.PHONY: all build venv test demo signoff pending clean layout crossings $(BENCHES)
 
 all: build
 
@@ -71,6 +71,22 @@ $(BENCHES): build
 
 demo: build
 	signoff sim $(CONFIG) pattern --corner tt
+
+# ------------------------------------------------------------------------------
+# Crossings, outside CI (make -j4 crossings runs four at a time)
+# ------------------------------------------------------------------------------
+
+CROSSINGS      := ss_cold_rail_high ff_hot_low_supply ss_hot_fast_passives ff_hot_slow_passives
+CROSS_BENCHES  := vpp loop vpp_start column sense_trip access decoder rowdrv wdrv ctrl
+CROSS_RUNS     := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
+
+crossings: $(CROSS_RUNS)
+	@grep -H -E '^(row|Not a sign-off)' $(CROSS_RUNS)
+
+build/crossings/%.log: build
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	    --out build/crossings/$* > $@.part 2>&1 && mv $@.part $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
