@@ -108,7 +108,7 @@ I_b is about 25 uA. The replica rppd was shortened with it, to keep its current
 density near 0.85 of the column's.
 
 1.10 Deselected word lines drooped at ss_cold
---------------------------------------------
+---------------------------------------------
 
 With a 24 um RWL pull-up, the deselected word lines drooped 13.6 mV below VRD
 at ss_cold while thirteen columns and the reference read ones, against 10 mV
@@ -298,11 +298,92 @@ After the pass device and follower were reduced, code 7 at ss_cold drifted
 about 0.55 V), a 40 um follower and a 160 um pass device bring the worst
 error to 8 mV.
 
-4.4 Power-up overshoot (open)
------------------------------
+4.4 Power-up overshoot
+----------------------
 
-The OTA regulates only once VDD18 reaches about 1.5 V. With a 1 us supply
-ramp VPP follows VDD18 up to 1.79 V at tt and 1.88 V at ff_hot for 0.3 to
-0.4 us, so every write PMOS gate briefly sees more than its 1.6 V rating; a
-10 us ramp still overshoots by about 120 mV at code 7. The vpp_start row
-passes. A soft start, or a supply ramp rate in the datasheet, is still needed.
+With a 1 us ramp of VDD18 and VDD, VPP followed VDD18 up to 1.79 V at tt and
+1.89 V at ff_hot, so every write PMOS gate briefly saw more than its 1.6 V
+rating. A 10 us ramp still overshot the target by 122 mV at tt and 177 mV at
+ff_hot (code 7). There were two causes. In a fast ramp the OTA had to slew its
+output at the ramp rate into the lag capacitor, which its 2.5 uA tail cannot
+do, so the pass gate stayed low while VDD18 rose. In a slower ramp VPP sat at
+the rail until VDD18 passed the target, with the OTA output pulled to ground,
+and VPP overshot while the OTA recovered.
+
+Two changes in habit_vpp_ota remove both. The lag capacitor now returns to
+VDD18 instead of ground, which the loop cannot tell apart, so in a ramp the OTA
+output rises with the rail and the pass device stays off until the OTA pulls it
+on. A soft start keeps the loop out of dropout. A third input device beside the
+reference input takes its gate from 0.37 of VDD18, so the OTA regulates FB to
+the lower of VREF and that fraction, and VPP follows about 0.9 VDD18 at code 7
+while the rail is low. A comparator of that fraction against VREF opens a
+switch in the drain of the third input when VDD18 passes 1.62 V, 90 mV below the
+lowest rail, so the soft start does nothing in operation. A 0.5 pF capacitor
+from the comparator output to VDD18 engages the soft start from the first
+millivolt and spreads the handover over 1 to 5 us. The divider of about
+1 Mohm and the comparator draw 2.3 to 3.2 uA more from VDD18 (operating points
+at the five corners).
+
+Two earlier versions were dropped. A pull-up that held the OTA output, and so
+the pass device, off until the comparator released it removed the overshoot,
+but the 100 us ramp then stopped with a time step too small at the release in
+some runs, even with a 0.5 us step cap. The third input fed from the divider
+without the comparator kept conducting at 1.71 V and moved code 7 down by
+11 mV at ss_hot and fs_hot.
+
+The vpp_start bench now runs ramps of 1 us and 100 us for codes 0 and 7, and
+prints peak_v, the highest VPP of the four runs, which the project row
+vpp_peak holds to 1.6 V. The table gives its figures and the phase margin of
+the loop bench at each corner, from signoff sim on the schematic. The figures
+before the change come from the same bench decks run in plain ngspice on the
+previous cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - peak_v before (V)
+     - peak_v (V)
+     - settle_us (us)
+     - Phase margin before (deg)
+     - Phase margin (deg)
+   * - tt
+     - 1.795
+     - 1.483
+     - 1.55
+     - 61.4
+     - 61.1
+   * - ss_hot
+     - 1.706
+     - 1.488
+     - 1.80
+     - 64.3
+     - 64.1
+   * - ss_cold
+     - 1.701
+     - 1.476
+     - 2.15
+     - 60.3
+     - 59.9
+   * - ff_hot
+     - 1.886
+     - 1.488
+     - 1.12
+     - 61.7
+     - 61.4
+   * - fs_hot
+     - 1.706
+     - 1.479
+     - 1.57
+     - 63.6
+     - 63.3
+
+The vpp bench reads the same steps and code errors as before within 0.01 mV
+at every corner, and the soa bench at ff_hot the same counts (0 devices idle
+and read, 51 while a write is held, 68 hv bulk cards). Ramps of 3, 10 and
+30 us, run outside sign-off on the same cells, peak at 1.489 V (ff_hot, 3 us),
+and no ramp from 1 to 100 us takes VPP more than 12 mV above its settled value.
+A run of the bench with its step caps tightened from 0.1 us to 5 ns and from
+0.5 us to 0.1 us gives 1.807 us and 1.4875 V at ss_hot against 1.804 us and
+1.4881 V. With a 2 us cap on the slow ramp, one run in ten stopped with a time
+step too small at the handover, so the bench keeps 0.5 us.
