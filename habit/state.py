@@ -5,6 +5,11 @@
 import argparse
 import os
 import sys
+from pathlib import Path
+
+from habit import cells
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 ROWS    = 16
 COLUMNS = 16
@@ -132,11 +137,70 @@ def sense_hints(prefix):
     idle = {"d1": HIGH, "d2": LOW, "d3": HIGH, "d4": LOW, "saeb": HIGH, "sae": LOW,
             "rphb": HIGH, "rphx": HIGH, "rphd": LOW, "rphdb": HIGH, "bda": HIGH,
             "ce1": LOW, "ce2": HIGH, "cen": LOW, "lg": "{vdd18}", "vl": "{vrd}", "sr": "{vrd}",
-            "rblx": "{vrd}", "vclamp": "{vrd+0.35}"}
+            "rblx": "{vrd}", "vclamp": "{vrd+0.35}", "xcb.1": "{vdd18}"}
     words = [f"v({base}{node})={level}" for node, level in idle.items()]
     for column in range(COLUMNS):
         inner = f"{base}xs{column}."
-        words += [f"v({inner}sd)={{vrd}}", f"v({inner}xla.outp)={{vdd}}", f"v({inner}xla.outn)={{vdd}}"]
+        words += [f"v({inner}sd)={{vrd}}", f"v({inner}xfe.bs)=0", f"v({inner}xla.pt)=0"]
+        words += [f"v({inner}xla.{node})={{vdd}}" for node in ("ap", "an", "xp", "xn", "outp", "outn")]
+    for front in ("xfr1", "xfr2", "xfr3", "xfr4", "xfx1", "xfx2", "xfx3", "xfx4"):
+        words.append(f"v({base}{front}.bs)=0")
+    return [".nodeset " + " ".join(group) for group in chunks(words)]
+
+
+def resistor_paths(subckts, name, path):
+    """Instance paths of every rppd below subckt name, in hierarchy order."""
+    found = []
+    for device in subckts[name].devices:
+        model = device.model.lower()
+        inner = f"{path}{device.name.lower()}"
+        if model == "rppd":
+            found.append(inner)
+        elif model in subckts:
+            found += resistor_paths(subckts, model, inner + ".")
+    return found
+
+
+def trim_hints(prefix, code):
+    """Static trim decode of the regulator for a code."""
+    base = f"{prefix}xvpp.xstage."
+    words = []
+    for bit in range(3):
+        high = (code >> bit) & 1
+        words += [f"v({base}t{bit})={HIGH if high else LOW}", f"v({base}t{bit}b)={LOW if high else HIGH}"]
+    for tap in range(8):
+        chosen = tap == code
+        words += [f"v({base}xt{tap}.sel)={HIGH if chosen else LOW}",
+                  f"v({base}xt{tap}.selb)={LOW if chosen else HIGH}"]
+    return [".nodeset " + " ".join(group) for group in chunks(words)]
+
+
+def block_hints(prefix):
+    """Thermal nodes of every rppd and the regulator's main levels.
+
+    The kit's rppd has a thermal node that only a tiny conductance holds, and
+    the regulator is a high-gain loop; from a zero start the operating point
+    then needs gmin stepping, which cost several times the read transient.
+    """
+    subckts = {}
+    for name in ("habit_sense", "habit_vpp_ota", "habit_vpp_stage"):
+        subckts.update(cells.read_cells(CELLS / f"{name}.spice"))
+    paths = resistor_paths(subckts, "habit_sense", f"{prefix}xsen.")
+    paths += resistor_paths(subckts, "habit_vpp_ota", f"{prefix}xvpp.xota.")
+    paths += resistor_paths(subckts, "habit_vpp_stage", f"{prefix}xvpp.xstage.")
+    words = [f"v({path}.dt)=0" for path in paths]
+    levels = {"fb": "{vref}", "biasp": "{vdd18-0.95}", "xota.tail": "{vref+0.6}",
+              "xota.diode": "0.6", "xstage.gate": "{vdd18-0.6}"}
+    words += [f"v({prefix}xvpp.{node})={level}" for node, level in levels.items()]
+    return [".nodeset " + " ".join(group) for group in chunks(words)]
+
+
+def write_driver_hints(prefix):
+    """Idle write drivers: enable low, both output gates off."""
+    words = [f"v({prefix}xwd.denb)={{vdd}}", f"v({prefix}xwd.deni)=0"]
+    for column in [str(index) for index in range(COLUMNS)] + ["r"]:
+        base = f"{prefix}xwd.xc{column}."
+        words += [f"v({base}pg)={{vdd}}", f"v({base}ng)=0", f"v({base}dm)={{vdd}}"]
     return [".nodeset " + " ".join(group) for group in chunks(words)]
 
 
@@ -159,6 +223,9 @@ def deck_lines(name):
     lines += ["", "* idle levels of the row drivers and the sense timing"]
     lines += row_hints(prefix)
     lines += sense_hints(prefix)
+    lines += write_driver_hints(prefix)
+    lines += block_hints(prefix)
+    lines += trim_hints(prefix, 7 if name == "soa" else 4)
     return "\n".join(lines) + "\n"
 
 
