@@ -137,7 +137,7 @@ def sense_hints(prefix):
     idle = {"d1": HIGH, "d2": LOW, "d3": HIGH, "d4": LOW, "saeb": HIGH, "sae": LOW,
             "rphb": HIGH, "rphx": HIGH, "rphd": LOW, "rphdb": HIGH, "bda": HIGH,
             "ce1": LOW, "ce2": HIGH, "cen": LOW, "lg": "{vdd18}", "vl": "{vrd}", "sr": "{vrd}",
-            "rblx": "{vrd}", "vclamp": "{vrd+0.35}", "xcb.1": "{vdd18}"}
+            "rblx": "{vrd}", "vclamp": "{vrd+0.35}", "xcb.1": "{vdd}"}
     words = [f"v({base}{node})={level}" for node, level in idle.items()]
     for column in range(COLUMNS):
         inner = f"{base}xs{column}."
