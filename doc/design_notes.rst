@@ -586,3 +586,35 @@ end through an hv mirror was tried: the 3 um replica needed 33 mV more gate
 voltage than the 12 um clamp at the same current density, and a full-width
 copy would draw 48 uA from VDD18 at all times. The replica is therefore an rppd
 from VDD18 at about 0.6 of the column's density, centred on ff_hot.
+
+6. Numerics and simulation time
+===============================
+
+6.1 Time step through the latch
+-------------------------------
+
+The StrongARM regenerates in about 230 ps at ff_hot, from SAE at 10 % of VDD to
+outputs 90 % of VDD apart. An 8-cycle deck of the whole macro at ff_hot
+(writes of rows 0 to 3, then reads of them, scratch runs) read every bit right
+with reltol 2e-3 and the default trtol, but 8 of 64 bits wrong with
+trapezoidal integration and 24 with reltol 5e-3, so the macro's reads are not
+safe under loose numerics. With trtol = 1 the integrator put 7 to 9 time points
+through each regeneration; with trtol = 1 and reltol 1e-3 it put 12. Every
+whole-macro bench therefore runs with trtol = 1, reltol 1e-3 and a 200 ps step
+limit, and the pattern bench prints the fewest time points it found through a
+regeneration of column 0 (regen_points). The slice benches use the same
+tolerances; the column bench gave the same figures within 1 mV of sense signal
+with a 10 ps step limit (ff_hot).
+
+6.2 Operating point
+-------------------
+
+A column bench run spent two thirds of its time in the operating point, which
+ngspice reached only by gmin stepping (about 530 iterations at roughly five
+times the cost of a transient one). The kit's rppd has a thermal node held by a
+tiny conductance, which made the first Newton matrix singular, and the trim
+decode and the write drivers started far from their levels. The bench states
+now set every rppd thermal node, the write drivers, the trim decode and the
+regulator's main levels, and the operating point converges in 34 to 43
+iterations at tt, ss_hot and ss_cold. At ff_hot and fs_hot it still needs
+gmin stepping; the cause was not found.
