@@ -2,11 +2,13 @@ HABIT read access from the RWL edge to the latched output
 * ==============================================================================
 * access.sp  read word-line edge to latched Q
 * ==============================================================================
-* Row 0 is read with the column data of the column bench. Every output starts
-* at the opposite of its expected value, so each one switches, and access is
-* the slowest output's 50 % crossing after the RWL falls through 50 % of VRD.
+* Row 0 is read with the column data of the column bench: zeros in columns 1
+* and 3, ones elsewhere. Every output starts opposite to its expected value
+* (state include), so each one switches, and access is the slowest output's
+* 50 % crossing after the RWL falls through 50 % of VRD.
 
 .include cells/habit_vpp.spice
+.include build/state/access_state.inc
 
 .param one_level  = {vdd}
 .param zero_level = 0.35
@@ -47,8 +49,6 @@ VA3   a3    0  0
 * ------------------------------------------------------------------------------
 * Macro slice
 * ------------------------------------------------------------------------------
-* Zero-volt sources on three data bitlines and the reference bitline measure the
-* current that each clamp takes from its column.
 
 XVPP  vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
 
@@ -70,13 +70,8 @@ XWD   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 XARR  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr
-+ rbl0a rbl1a rbl2a rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblra
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblr
 + vdd 0 habit_array
-
-VM0   rbl0  rbl0a 0
-VM1   rbl1  rbl1a 0
-VM2   rbl2  rbl2a 0
-VMR   rblr  rblra 0
 
 XSEN  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblr
 + rph q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
@@ -101,94 +96,10 @@ CQ14  q14 0 10f
 CQ15  q15 0 10f
 
 * ------------------------------------------------------------------------------
-* Operating-point hints
+* Numerics
 * ------------------------------------------------------------------------------
-* Idle logic levels of the row drivers and the sense timing chain. Without them
-* the operating point needs gmin stepping, which costs more than the transient.
 
-.nodeset v(vpp)=1.36
-
-* sparse LU of the array matrix: KLU factors it in a fraction of the default's time
-.options klu
-.nodeset v(xrow.x0.lsx)={vbb+1.66} v(xrow.x0.lsy)={vbb} v(xrow.x0.lsb)={vbb} v(xrow.x0.wsb)={vdd} v(xrow.x0.rsb)={vdd} v(xrow.x0.rdrv)=0
-.nodeset v(xrow.x1.lsx)={vbb+1.66} v(xrow.x1.lsy)={vbb} v(xrow.x1.lsb)={vbb} v(xrow.x1.wsb)={vdd} v(xrow.x1.rsb)={vdd} v(xrow.x1.rdrv)=0
-.nodeset v(xrow.x2.lsx)={vbb+1.66} v(xrow.x2.lsy)={vbb} v(xrow.x2.lsb)={vbb} v(xrow.x2.wsb)={vdd} v(xrow.x2.rsb)={vdd} v(xrow.x2.rdrv)=0
-.nodeset v(xrow.x3.lsx)={vbb+1.66} v(xrow.x3.lsy)={vbb} v(xrow.x3.lsb)={vbb} v(xrow.x3.wsb)={vdd} v(xrow.x3.rsb)={vdd} v(xrow.x3.rdrv)=0
-.nodeset v(xrow.x4.lsx)={vbb+1.66} v(xrow.x4.lsy)={vbb} v(xrow.x4.lsb)={vbb} v(xrow.x4.wsb)={vdd} v(xrow.x4.rsb)={vdd} v(xrow.x4.rdrv)=0
-.nodeset v(xrow.x5.lsx)={vbb+1.66} v(xrow.x5.lsy)={vbb} v(xrow.x5.lsb)={vbb} v(xrow.x5.wsb)={vdd} v(xrow.x5.rsb)={vdd} v(xrow.x5.rdrv)=0
-.nodeset v(xrow.x6.lsx)={vbb+1.66} v(xrow.x6.lsy)={vbb} v(xrow.x6.lsb)={vbb} v(xrow.x6.wsb)={vdd} v(xrow.x6.rsb)={vdd} v(xrow.x6.rdrv)=0
-.nodeset v(xrow.x7.lsx)={vbb+1.66} v(xrow.x7.lsy)={vbb} v(xrow.x7.lsb)={vbb} v(xrow.x7.wsb)={vdd} v(xrow.x7.rsb)={vdd} v(xrow.x7.rdrv)=0
-.nodeset v(xrow.x8.lsx)={vbb+1.66} v(xrow.x8.lsy)={vbb} v(xrow.x8.lsb)={vbb} v(xrow.x8.wsb)={vdd} v(xrow.x8.rsb)={vdd} v(xrow.x8.rdrv)=0
-.nodeset v(xrow.x9.lsx)={vbb+1.66} v(xrow.x9.lsy)={vbb} v(xrow.x9.lsb)={vbb} v(xrow.x9.wsb)={vdd} v(xrow.x9.rsb)={vdd} v(xrow.x9.rdrv)=0
-.nodeset v(xrow.x10.lsx)={vbb+1.66} v(xrow.x10.lsy)={vbb} v(xrow.x10.lsb)={vbb} v(xrow.x10.wsb)={vdd} v(xrow.x10.rsb)={vdd} v(xrow.x10.rdrv)=0
-.nodeset v(xrow.x11.lsx)={vbb+1.66} v(xrow.x11.lsy)={vbb} v(xrow.x11.lsb)={vbb} v(xrow.x11.wsb)={vdd} v(xrow.x11.rsb)={vdd} v(xrow.x11.rdrv)=0
-.nodeset v(xrow.x12.lsx)={vbb+1.66} v(xrow.x12.lsy)={vbb} v(xrow.x12.lsb)={vbb} v(xrow.x12.wsb)={vdd} v(xrow.x12.rsb)={vdd} v(xrow.x12.rdrv)=0
-.nodeset v(xrow.x13.lsx)={vbb+1.66} v(xrow.x13.lsy)={vbb} v(xrow.x13.lsb)={vbb} v(xrow.x13.wsb)={vdd} v(xrow.x13.rsb)={vdd} v(xrow.x13.rdrv)=0
-.nodeset v(xrow.x14.lsx)={vbb+1.66} v(xrow.x14.lsy)={vbb} v(xrow.x14.lsb)={vbb} v(xrow.x14.wsb)={vdd} v(xrow.x14.rsb)={vdd} v(xrow.x14.rdrv)=0
-.nodeset v(xrow.x15.lsx)={vbb+1.66} v(xrow.x15.lsy)={vbb} v(xrow.x15.lsb)={vbb} v(xrow.x15.wsb)={vdd} v(xrow.x15.rsb)={vdd} v(xrow.x15.rdrv)=0
-.nodeset v(xsen.d1)={vdd} v(xsen.d2)=0 v(xsen.d3)={vdd} v(xsen.d4)=0 v(xsen.saeb)={vdd} v(xsen.sae)=0 v(xsen.rphb)={vdd}
-
-* ------------------------------------------------------------------------------
-* Stored data
-* ------------------------------------------------------------------------------
-* Outputs and their latches start opposite to the value expected, so a read
-* that does not happen counts as an error.
-
-.ic v(q0)=0 v(q1)={vdd} v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
-.ic v(xsen.xs0.xla.qi)=0 v(xsen.xs0.xla.qb)={vdd} v(xsen.xs1.xla.qi)={vdd} v(xsen.xs1.xla.qb)=0 v(xsen.xs2.xla.qi)=0 v(xsen.xs2.xla.qb)={vdd} v(xsen.xs3.xla.qi)=0 v(xsen.xs3.xla.qb)={vdd}
-.ic v(xsen.xs4.xla.qi)=0 v(xsen.xs4.xla.qb)={vdd} v(xsen.xs5.xla.qi)=0 v(xsen.xs5.xla.qb)={vdd} v(xsen.xs6.xla.qi)=0 v(xsen.xs6.xla.qb)={vdd} v(xsen.xs7.xla.qi)=0 v(xsen.xs7.xla.qb)={vdd}
-.ic v(xsen.xs8.xla.qi)=0 v(xsen.xs8.xla.qb)={vdd} v(xsen.xs9.xla.qi)=0 v(xsen.xs9.xla.qb)={vdd} v(xsen.xs10.xla.qi)=0 v(xsen.xs10.xla.qb)={vdd} v(xsen.xs11.xla.qi)=0 v(xsen.xs11.xla.qb)={vdd}
-.ic v(xsen.xs12.xla.qi)=0 v(xsen.xs12.xla.qb)={vdd} v(xsen.xs13.xla.qi)=0 v(xsen.xs13.xla.qb)={vdd} v(xsen.xs14.xla.qi)=0 v(xsen.xs14.xla.qb)={vdd} v(xsen.xs15.xla.qi)=0 v(xsen.xs15.xla.qb)={vdd}
-.ic v(xarr.xr0.xc0.sn)={one_level}   v(xarr.xr0.xc1.sn)={zero_level}  v(xarr.xr0.xc2.sn)={one_level}
-.ic v(xarr.xr1.xc0.sn)={zero_level}  v(xarr.xr1.xc1.sn)={one_level}   v(xarr.xr1.xc2.sn)={one_level}
-.ic v(xarr.xr2.xc0.sn)={zero_level}  v(xarr.xr2.xc1.sn)={one_level}   v(xarr.xr2.xc2.sn)={one_level}
-.ic v(xarr.xr3.xc0.sn)={zero_level}  v(xarr.xr3.xc1.sn)={one_level}   v(xarr.xr3.xc2.sn)={one_level}
-.ic v(xarr.xr4.xc0.sn)={zero_level}  v(xarr.xr4.xc1.sn)={one_level}   v(xarr.xr4.xc2.sn)={one_level}
-.ic v(xarr.xr5.xc0.sn)={zero_level}  v(xarr.xr5.xc1.sn)={one_level}   v(xarr.xr5.xc2.sn)={one_level}
-.ic v(xarr.xr6.xc0.sn)={zero_level}  v(xarr.xr6.xc1.sn)={one_level}   v(xarr.xr6.xc2.sn)={one_level}
-.ic v(xarr.xr7.xc0.sn)={zero_level}  v(xarr.xr7.xc1.sn)={one_level}   v(xarr.xr7.xc2.sn)={one_level}
-.ic v(xarr.xr8.xc0.sn)={zero_level}  v(xarr.xr8.xc1.sn)={one_level}   v(xarr.xr8.xc2.sn)={one_level}
-.ic v(xarr.xr9.xc0.sn)={zero_level}  v(xarr.xr9.xc1.sn)={one_level}   v(xarr.xr9.xc2.sn)={one_level}
-.ic v(xarr.xr10.xc0.sn)={zero_level} v(xarr.xr10.xc1.sn)={one_level}  v(xarr.xr10.xc2.sn)={one_level}
-.ic v(xarr.xr11.xc0.sn)={zero_level} v(xarr.xr11.xc1.sn)={one_level}  v(xarr.xr11.xc2.sn)={one_level}
-.ic v(xarr.xr12.xc0.sn)={zero_level} v(xarr.xr12.xc1.sn)={one_level}  v(xarr.xr12.xc2.sn)={one_level}
-.ic v(xarr.xr13.xc0.sn)={zero_level} v(xarr.xr13.xc1.sn)={one_level}  v(xarr.xr13.xc2.sn)={one_level}
-.ic v(xarr.xr14.xc0.sn)={zero_level} v(xarr.xr14.xc1.sn)={one_level}  v(xarr.xr14.xc2.sn)={one_level}
-.ic v(xarr.xr15.xc0.sn)={zero_level} v(xarr.xr15.xc1.sn)={one_level}  v(xarr.xr15.xc2.sn)={one_level}
-
-* columns 3 to 15 and the reference column
-.ic v(xarr.xr0.xc3.sn)={one_level} v(xarr.xr0.xc4.sn)={one_level} v(xarr.xr0.xc5.sn)={one_level} v(xarr.xr0.xc6.sn)={one_level} v(xarr.xr0.xc7.sn)={one_level} v(xarr.xr0.xc8.sn)={one_level} v(xarr.xr0.xc9.sn)={one_level}
-.ic v(xarr.xr0.xc10.sn)={one_level} v(xarr.xr0.xc11.sn)={one_level} v(xarr.xr0.xc12.sn)={one_level} v(xarr.xr0.xc13.sn)={one_level} v(xarr.xr0.xc14.sn)={one_level} v(xarr.xr0.xc15.sn)={one_level} v(xarr.xr0.xcr.sn)={one_level}
-.ic v(xarr.xr1.xc3.sn)={one_level} v(xarr.xr1.xc4.sn)={one_level} v(xarr.xr1.xc5.sn)={one_level} v(xarr.xr1.xc6.sn)={one_level} v(xarr.xr1.xc7.sn)={one_level} v(xarr.xr1.xc8.sn)={one_level} v(xarr.xr1.xc9.sn)={one_level}
-.ic v(xarr.xr1.xc10.sn)={one_level} v(xarr.xr1.xc11.sn)={one_level} v(xarr.xr1.xc12.sn)={one_level} v(xarr.xr1.xc13.sn)={one_level} v(xarr.xr1.xc14.sn)={one_level} v(xarr.xr1.xc15.sn)={one_level} v(xarr.xr1.xcr.sn)={one_level}
-.ic v(xarr.xr2.xc3.sn)={one_level} v(xarr.xr2.xc4.sn)={one_level} v(xarr.xr2.xc5.sn)={one_level} v(xarr.xr2.xc6.sn)={one_level} v(xarr.xr2.xc7.sn)={one_level} v(xarr.xr2.xc8.sn)={one_level} v(xarr.xr2.xc9.sn)={one_level}
-.ic v(xarr.xr2.xc10.sn)={one_level} v(xarr.xr2.xc11.sn)={one_level} v(xarr.xr2.xc12.sn)={one_level} v(xarr.xr2.xc13.sn)={one_level} v(xarr.xr2.xc14.sn)={one_level} v(xarr.xr2.xc15.sn)={one_level} v(xarr.xr2.xcr.sn)={one_level}
-.ic v(xarr.xr3.xc3.sn)={one_level} v(xarr.xr3.xc4.sn)={one_level} v(xarr.xr3.xc5.sn)={one_level} v(xarr.xr3.xc6.sn)={one_level} v(xarr.xr3.xc7.sn)={one_level} v(xarr.xr3.xc8.sn)={one_level} v(xarr.xr3.xc9.sn)={one_level}
-.ic v(xarr.xr3.xc10.sn)={one_level} v(xarr.xr3.xc11.sn)={one_level} v(xarr.xr3.xc12.sn)={one_level} v(xarr.xr3.xc13.sn)={one_level} v(xarr.xr3.xc14.sn)={one_level} v(xarr.xr3.xc15.sn)={one_level} v(xarr.xr3.xcr.sn)={one_level}
-.ic v(xarr.xr4.xc3.sn)={one_level} v(xarr.xr4.xc4.sn)={one_level} v(xarr.xr4.xc5.sn)={one_level} v(xarr.xr4.xc6.sn)={one_level} v(xarr.xr4.xc7.sn)={one_level} v(xarr.xr4.xc8.sn)={one_level} v(xarr.xr4.xc9.sn)={one_level}
-.ic v(xarr.xr4.xc10.sn)={one_level} v(xarr.xr4.xc11.sn)={one_level} v(xarr.xr4.xc12.sn)={one_level} v(xarr.xr4.xc13.sn)={one_level} v(xarr.xr4.xc14.sn)={one_level} v(xarr.xr4.xc15.sn)={one_level} v(xarr.xr4.xcr.sn)={one_level}
-.ic v(xarr.xr5.xc3.sn)={one_level} v(xarr.xr5.xc4.sn)={one_level} v(xarr.xr5.xc5.sn)={one_level} v(xarr.xr5.xc6.sn)={one_level} v(xarr.xr5.xc7.sn)={one_level} v(xarr.xr5.xc8.sn)={one_level} v(xarr.xr5.xc9.sn)={one_level}
-.ic v(xarr.xr5.xc10.sn)={one_level} v(xarr.xr5.xc11.sn)={one_level} v(xarr.xr5.xc12.sn)={one_level} v(xarr.xr5.xc13.sn)={one_level} v(xarr.xr5.xc14.sn)={one_level} v(xarr.xr5.xc15.sn)={one_level} v(xarr.xr5.xcr.sn)={one_level}
-.ic v(xarr.xr6.xc3.sn)={one_level} v(xarr.xr6.xc4.sn)={one_level} v(xarr.xr6.xc5.sn)={one_level} v(xarr.xr6.xc6.sn)={one_level} v(xarr.xr6.xc7.sn)={one_level} v(xarr.xr6.xc8.sn)={one_level} v(xarr.xr6.xc9.sn)={one_level}
-.ic v(xarr.xr6.xc10.sn)={one_level} v(xarr.xr6.xc11.sn)={one_level} v(xarr.xr6.xc12.sn)={one_level} v(xarr.xr6.xc13.sn)={one_level} v(xarr.xr6.xc14.sn)={one_level} v(xarr.xr6.xc15.sn)={one_level} v(xarr.xr6.xcr.sn)={one_level}
-.ic v(xarr.xr7.xc3.sn)={one_level} v(xarr.xr7.xc4.sn)={one_level} v(xarr.xr7.xc5.sn)={one_level} v(xarr.xr7.xc6.sn)={one_level} v(xarr.xr7.xc7.sn)={one_level} v(xarr.xr7.xc8.sn)={one_level} v(xarr.xr7.xc9.sn)={one_level}
-.ic v(xarr.xr7.xc10.sn)={one_level} v(xarr.xr7.xc11.sn)={one_level} v(xarr.xr7.xc12.sn)={one_level} v(xarr.xr7.xc13.sn)={one_level} v(xarr.xr7.xc14.sn)={one_level} v(xarr.xr7.xc15.sn)={one_level} v(xarr.xr7.xcr.sn)={one_level}
-.ic v(xarr.xr8.xc3.sn)={one_level} v(xarr.xr8.xc4.sn)={one_level} v(xarr.xr8.xc5.sn)={one_level} v(xarr.xr8.xc6.sn)={one_level} v(xarr.xr8.xc7.sn)={one_level} v(xarr.xr8.xc8.sn)={one_level} v(xarr.xr8.xc9.sn)={one_level}
-.ic v(xarr.xr8.xc10.sn)={one_level} v(xarr.xr8.xc11.sn)={one_level} v(xarr.xr8.xc12.sn)={one_level} v(xarr.xr8.xc13.sn)={one_level} v(xarr.xr8.xc14.sn)={one_level} v(xarr.xr8.xc15.sn)={one_level} v(xarr.xr8.xcr.sn)={one_level}
-.ic v(xarr.xr9.xc3.sn)={one_level} v(xarr.xr9.xc4.sn)={one_level} v(xarr.xr9.xc5.sn)={one_level} v(xarr.xr9.xc6.sn)={one_level} v(xarr.xr9.xc7.sn)={one_level} v(xarr.xr9.xc8.sn)={one_level} v(xarr.xr9.xc9.sn)={one_level}
-.ic v(xarr.xr9.xc10.sn)={one_level} v(xarr.xr9.xc11.sn)={one_level} v(xarr.xr9.xc12.sn)={one_level} v(xarr.xr9.xc13.sn)={one_level} v(xarr.xr9.xc14.sn)={one_level} v(xarr.xr9.xc15.sn)={one_level} v(xarr.xr9.xcr.sn)={one_level}
-.ic v(xarr.xr10.xc3.sn)={one_level} v(xarr.xr10.xc4.sn)={one_level} v(xarr.xr10.xc5.sn)={one_level} v(xarr.xr10.xc6.sn)={one_level} v(xarr.xr10.xc7.sn)={one_level} v(xarr.xr10.xc8.sn)={one_level} v(xarr.xr10.xc9.sn)={one_level}
-.ic v(xarr.xr10.xc10.sn)={one_level} v(xarr.xr10.xc11.sn)={one_level} v(xarr.xr10.xc12.sn)={one_level} v(xarr.xr10.xc13.sn)={one_level} v(xarr.xr10.xc14.sn)={one_level} v(xarr.xr10.xc15.sn)={one_level} v(xarr.xr10.xcr.sn)={one_level}
-.ic v(xarr.xr11.xc3.sn)={one_level} v(xarr.xr11.xc4.sn)={one_level} v(xarr.xr11.xc5.sn)={one_level} v(xarr.xr11.xc6.sn)={one_level} v(xarr.xr11.xc7.sn)={one_level} v(xarr.xr11.xc8.sn)={one_level} v(xarr.xr11.xc9.sn)={one_level}
-.ic v(xarr.xr11.xc10.sn)={one_level} v(xarr.xr11.xc11.sn)={one_level} v(xarr.xr11.xc12.sn)={one_level} v(xarr.xr11.xc13.sn)={one_level} v(xarr.xr11.xc14.sn)={one_level} v(xarr.xr11.xc15.sn)={one_level} v(xarr.xr11.xcr.sn)={one_level}
-.ic v(xarr.xr12.xc3.sn)={one_level} v(xarr.xr12.xc4.sn)={one_level} v(xarr.xr12.xc5.sn)={one_level} v(xarr.xr12.xc6.sn)={one_level} v(xarr.xr12.xc7.sn)={one_level} v(xarr.xr12.xc8.sn)={one_level} v(xarr.xr12.xc9.sn)={one_level}
-.ic v(xarr.xr12.xc10.sn)={one_level} v(xarr.xr12.xc11.sn)={one_level} v(xarr.xr12.xc12.sn)={one_level} v(xarr.xr12.xc13.sn)={one_level} v(xarr.xr12.xc14.sn)={one_level} v(xarr.xr12.xc15.sn)={one_level} v(xarr.xr12.xcr.sn)={one_level}
-.ic v(xarr.xr13.xc3.sn)={one_level} v(xarr.xr13.xc4.sn)={one_level} v(xarr.xr13.xc5.sn)={one_level} v(xarr.xr13.xc6.sn)={one_level} v(xarr.xr13.xc7.sn)={one_level} v(xarr.xr13.xc8.sn)={one_level} v(xarr.xr13.xc9.sn)={one_level}
-.ic v(xarr.xr13.xc10.sn)={one_level} v(xarr.xr13.xc11.sn)={one_level} v(xarr.xr13.xc12.sn)={one_level} v(xarr.xr13.xc13.sn)={one_level} v(xarr.xr13.xc14.sn)={one_level} v(xarr.xr13.xc15.sn)={one_level} v(xarr.xr13.xcr.sn)={one_level}
-.ic v(xarr.xr14.xc3.sn)={one_level} v(xarr.xr14.xc4.sn)={one_level} v(xarr.xr14.xc5.sn)={one_level} v(xarr.xr14.xc6.sn)={one_level} v(xarr.xr14.xc7.sn)={one_level} v(xarr.xr14.xc8.sn)={one_level} v(xarr.xr14.xc9.sn)={one_level}
-.ic v(xarr.xr14.xc10.sn)={one_level} v(xarr.xr14.xc11.sn)={one_level} v(xarr.xr14.xc12.sn)={one_level} v(xarr.xr14.xc13.sn)={one_level} v(xarr.xr14.xc14.sn)={one_level} v(xarr.xr14.xc15.sn)={one_level} v(xarr.xr14.xcr.sn)={one_level}
-.ic v(xarr.xr15.xc3.sn)={one_level} v(xarr.xr15.xc4.sn)={one_level} v(xarr.xr15.xc5.sn)={one_level} v(xarr.xr15.xc6.sn)={one_level} v(xarr.xr15.xc7.sn)={one_level} v(xarr.xr15.xc8.sn)={one_level} v(xarr.xr15.xc9.sn)={one_level}
-.ic v(xarr.xr15.xc10.sn)={one_level} v(xarr.xr15.xc11.sn)={one_level} v(xarr.xr15.xc12.sn)={one_level} v(xarr.xr15.xc13.sn)={one_level} v(xarr.xr15.xc14.sn)={one_level} v(xarr.xr15.xc15.sn)={one_level} v(xarr.xr15.xcr.sn)={one_level}
+.options klu reltol=1e-3 trtol=1
 
 * ------------------------------------------------------------------------------
 * Read and measure
@@ -198,7 +109,7 @@ CQ15  q15 0 10f
 set num_threads=1
 let vhalf = 0.5*vsup
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rwl0) v(vrd)
-tran 20p 7n
+tran 50p 7n
 
 meas tran vrd_idle find v(vrd) at=$&tstart
 let rwl_mid  = 0.5*vrd_idle
@@ -207,41 +118,28 @@ let rwl_low  = 0.1*vrd_idle
 meas tran trwl   when v(rwl0)=$&rwl_mid  fall=1
 meas tran trwl90 when v(rwl0)=$&rwl_high fall=1
 meas tran trwl10 when v(rwl0)=$&rwl_low  fall=1
+
+* zeros in columns 1 and 3 fall, the ones rise; an output that never
+* switches leaves tq at 1 s
 let slowest = 0
-meas tran tq0 when v(q0)=$&vhalf rise=1
-let slowest = max(slowest, tq0)
-meas tran tq1 when v(q1)=$&vhalf fall=1
-let slowest = max(slowest, tq1)
-meas tran tq2 when v(q2)=$&vhalf rise=1
-let slowest = max(slowest, tq2)
-meas tran tq3 when v(q3)=$&vhalf rise=1
-let slowest = max(slowest, tq3)
-meas tran tq4 when v(q4)=$&vhalf rise=1
-let slowest = max(slowest, tq4)
-meas tran tq5 when v(q5)=$&vhalf rise=1
-let slowest = max(slowest, tq5)
-meas tran tq6 when v(q6)=$&vhalf rise=1
-let slowest = max(slowest, tq6)
-meas tran tq7 when v(q7)=$&vhalf rise=1
-let slowest = max(slowest, tq7)
-meas tran tq8 when v(q8)=$&vhalf rise=1
-let slowest = max(slowest, tq8)
-meas tran tq9 when v(q9)=$&vhalf rise=1
-let slowest = max(slowest, tq9)
-meas tran tq10 when v(q10)=$&vhalf rise=1
-let slowest = max(slowest, tq10)
-meas tran tq11 when v(q11)=$&vhalf rise=1
-let slowest = max(slowest, tq11)
-meas tran tq12 when v(q12)=$&vhalf rise=1
-let slowest = max(slowest, tq12)
-meas tran tq13 when v(q13)=$&vhalf rise=1
-let slowest = max(slowest, tq13)
-meas tran tq14 when v(q14)=$&vhalf rise=1
-let slowest = max(slowest, tq14)
-meas tran tq15 when v(q15)=$&vhalf rise=1
-let slowest = max(slowest, tq15)
+let errors  = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set edge = rise
+  let expect = 1
+  if ($c eq 1) | ($c eq 3)
+    set edge = fall
+    let expect = 0
+  end
+  let tq = 1
+  meas tran tq when v(q$c)=$&vhalf $edge=1
+  meas tran qend find v(q$c) at=6.9e-9
+  let errors  = errors + (expect gt 0.5)*(qend lt 0.8*vsup) + (expect lt 0.5)*(qend gt 0.2*vsup)
+  let slowest = max(slowest, tq)
+end
+
 let tread_ns    = (slowest - trwl)*1e9
 let rwl_fall_ns = (trwl10 - trwl90)*1e9
+echo "errors = $&errors"
 echo "tread_ns = $&tread_ns"
 echo "rwl_fall_ns = $&rwl_fall_ns"
 .endc

@@ -5,6 +5,7 @@ HABIT overstress in the idle, write and read states
 
 .include cells/habit_vpp.spice
 .include cells/habit_macro.spice
+.include build/state/soa_state.inc
 
 * The kit's model libraries set SWSOA to 0, and this line follows them. Every
 * model evaluation then prints its exceedances, Newton iterations included, so
@@ -110,90 +111,15 @@ CQ13  q13 0 10f
 CQ14  q14 0 10f
 CQ15  q15 0 10f
 
-.ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
-.ic v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
 
 * ------------------------------------------------------------------------------
-* Initial array contents
+* Numerics
 * ------------------------------------------------------------------------------
 * Checkerboard with ones at VDD and zeros at ground, the extremes a storage node
-* can hold; every reference cell holds a one.
+* can hold, every reference cell holding a one, and VPP at code 7 (state
+* include).
 
-.ic v(xmac.xarr.xr0.xc0.sn)={vdd} v(xmac.xarr.xr0.xc1.sn)=0 v(xmac.xarr.xr0.xc2.sn)={vdd} v(xmac.xarr.xr0.xc3.sn)=0 v(xmac.xarr.xr0.xc4.sn)={vdd} v(xmac.xarr.xr0.xc5.sn)=0
-.ic v(xmac.xarr.xr0.xc6.sn)={vdd} v(xmac.xarr.xr0.xc7.sn)=0 v(xmac.xarr.xr0.xc8.sn)={vdd} v(xmac.xarr.xr0.xc9.sn)=0 v(xmac.xarr.xr0.xc10.sn)={vdd} v(xmac.xarr.xr0.xc11.sn)=0
-.ic v(xmac.xarr.xr0.xc12.sn)={vdd} v(xmac.xarr.xr0.xc13.sn)=0 v(xmac.xarr.xr0.xc14.sn)={vdd} v(xmac.xarr.xr0.xc15.sn)=0 v(xmac.xarr.xr0.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr1.xc0.sn)=0 v(xmac.xarr.xr1.xc1.sn)={vdd} v(xmac.xarr.xr1.xc2.sn)=0 v(xmac.xarr.xr1.xc3.sn)={vdd} v(xmac.xarr.xr1.xc4.sn)=0 v(xmac.xarr.xr1.xc5.sn)={vdd}
-.ic v(xmac.xarr.xr1.xc6.sn)=0 v(xmac.xarr.xr1.xc7.sn)={vdd} v(xmac.xarr.xr1.xc8.sn)=0 v(xmac.xarr.xr1.xc9.sn)={vdd} v(xmac.xarr.xr1.xc10.sn)=0 v(xmac.xarr.xr1.xc11.sn)={vdd}
-.ic v(xmac.xarr.xr1.xc12.sn)=0 v(xmac.xarr.xr1.xc13.sn)={vdd} v(xmac.xarr.xr1.xc14.sn)=0 v(xmac.xarr.xr1.xc15.sn)={vdd} v(xmac.xarr.xr1.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr2.xc0.sn)={vdd} v(xmac.xarr.xr2.xc1.sn)=0 v(xmac.xarr.xr2.xc2.sn)={vdd} v(xmac.xarr.xr2.xc3.sn)=0 v(xmac.xarr.xr2.xc4.sn)={vdd} v(xmac.xarr.xr2.xc5.sn)=0
-.ic v(xmac.xarr.xr2.xc6.sn)={vdd} v(xmac.xarr.xr2.xc7.sn)=0 v(xmac.xarr.xr2.xc8.sn)={vdd} v(xmac.xarr.xr2.xc9.sn)=0 v(xmac.xarr.xr2.xc10.sn)={vdd} v(xmac.xarr.xr2.xc11.sn)=0
-.ic v(xmac.xarr.xr2.xc12.sn)={vdd} v(xmac.xarr.xr2.xc13.sn)=0 v(xmac.xarr.xr2.xc14.sn)={vdd} v(xmac.xarr.xr2.xc15.sn)=0 v(xmac.xarr.xr2.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr3.xc0.sn)=0 v(xmac.xarr.xr3.xc1.sn)={vdd} v(xmac.xarr.xr3.xc2.sn)=0 v(xmac.xarr.xr3.xc3.sn)={vdd} v(xmac.xarr.xr3.xc4.sn)=0 v(xmac.xarr.xr3.xc5.sn)={vdd}
-.ic v(xmac.xarr.xr3.xc6.sn)=0 v(xmac.xarr.xr3.xc7.sn)={vdd} v(xmac.xarr.xr3.xc8.sn)=0 v(xmac.xarr.xr3.xc9.sn)={vdd} v(xmac.xarr.xr3.xc10.sn)=0 v(xmac.xarr.xr3.xc11.sn)={vdd}
-.ic v(xmac.xarr.xr3.xc12.sn)=0 v(xmac.xarr.xr3.xc13.sn)={vdd} v(xmac.xarr.xr3.xc14.sn)=0 v(xmac.xarr.xr3.xc15.sn)={vdd} v(xmac.xarr.xr3.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr4.xc0.sn)={vdd} v(xmac.xarr.xr4.xc1.sn)=0 v(xmac.xarr.xr4.xc2.sn)={vdd} v(xmac.xarr.xr4.xc3.sn)=0 v(xmac.xarr.xr4.xc4.sn)={vdd} v(xmac.xarr.xr4.xc5.sn)=0
-.ic v(xmac.xarr.xr4.xc6.sn)={vdd} v(xmac.xarr.xr4.xc7.sn)=0 v(xmac.xarr.xr4.xc8.sn)={vdd} v(xmac.xarr.xr4.xc9.sn)=0 v(xmac.xarr.xr4.xc10.sn)={vdd} v(xmac.xarr.xr4.xc11.sn)=0
-.ic v(xmac.xarr.xr4.xc12.sn)={vdd} v(xmac.xarr.xr4.xc13.sn)=0 v(xmac.xarr.xr4.xc14.sn)={vdd} v(xmac.xarr.xr4.xc15.sn)=0 v(xmac.xarr.xr4.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr5.xc0.sn)=0 v(xmac.xarr.xr5.xc1.sn)={vdd} v(xmac.xarr.xr5.xc2.sn)=0 v(xmac.xarr.xr5.xc3.sn)={vdd} v(xmac.xarr.xr5.xc4.sn)=0 v(xmac.xarr.xr5.xc5.sn)={vdd}
-.ic v(xmac.xarr.xr5.xc6.sn)=0 v(xmac.xarr.xr5.xc7.sn)={vdd} v(xmac.xarr.xr5.xc8.sn)=0 v(xmac.xarr.xr5.xc9.sn)={vdd} v(xmac.xarr.xr5.xc10.sn)=0 v(xmac.xarr.xr5.xc11.sn)={vdd}
-.ic v(xmac.xarr.xr5.xc12.sn)=0 v(xmac.xarr.xr5.xc13.sn)={vdd} v(xmac.xarr.xr5.xc14.sn)=0 v(xmac.xarr.xr5.xc15.sn)={vdd} v(xmac.xarr.xr5.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr6.xc0.sn)={vdd} v(xmac.xarr.xr6.xc1.sn)=0 v(xmac.xarr.xr6.xc2.sn)={vdd} v(xmac.xarr.xr6.xc3.sn)=0 v(xmac.xarr.xr6.xc4.sn)={vdd} v(xmac.xarr.xr6.xc5.sn)=0
-.ic v(xmac.xarr.xr6.xc6.sn)={vdd} v(xmac.xarr.xr6.xc7.sn)=0 v(xmac.xarr.xr6.xc8.sn)={vdd} v(xmac.xarr.xr6.xc9.sn)=0 v(xmac.xarr.xr6.xc10.sn)={vdd} v(xmac.xarr.xr6.xc11.sn)=0
-.ic v(xmac.xarr.xr6.xc12.sn)={vdd} v(xmac.xarr.xr6.xc13.sn)=0 v(xmac.xarr.xr6.xc14.sn)={vdd} v(xmac.xarr.xr6.xc15.sn)=0 v(xmac.xarr.xr6.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr7.xc0.sn)=0 v(xmac.xarr.xr7.xc1.sn)={vdd} v(xmac.xarr.xr7.xc2.sn)=0 v(xmac.xarr.xr7.xc3.sn)={vdd} v(xmac.xarr.xr7.xc4.sn)=0 v(xmac.xarr.xr7.xc5.sn)={vdd}
-.ic v(xmac.xarr.xr7.xc6.sn)=0 v(xmac.xarr.xr7.xc7.sn)={vdd} v(xmac.xarr.xr7.xc8.sn)=0 v(xmac.xarr.xr7.xc9.sn)={vdd} v(xmac.xarr.xr7.xc10.sn)=0 v(xmac.xarr.xr7.xc11.sn)={vdd}
-.ic v(xmac.xarr.xr7.xc12.sn)=0 v(xmac.xarr.xr7.xc13.sn)={vdd} v(xmac.xarr.xr7.xc14.sn)=0 v(xmac.xarr.xr7.xc15.sn)={vdd} v(xmac.xarr.xr7.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr8.xc0.sn)={vdd} v(xmac.xarr.xr8.xc1.sn)=0 v(xmac.xarr.xr8.xc2.sn)={vdd} v(xmac.xarr.xr8.xc3.sn)=0 v(xmac.xarr.xr8.xc4.sn)={vdd} v(xmac.xarr.xr8.xc5.sn)=0
-.ic v(xmac.xarr.xr8.xc6.sn)={vdd} v(xmac.xarr.xr8.xc7.sn)=0 v(xmac.xarr.xr8.xc8.sn)={vdd} v(xmac.xarr.xr8.xc9.sn)=0 v(xmac.xarr.xr8.xc10.sn)={vdd} v(xmac.xarr.xr8.xc11.sn)=0
-.ic v(xmac.xarr.xr8.xc12.sn)={vdd} v(xmac.xarr.xr8.xc13.sn)=0 v(xmac.xarr.xr8.xc14.sn)={vdd} v(xmac.xarr.xr8.xc15.sn)=0 v(xmac.xarr.xr8.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr9.xc0.sn)=0 v(xmac.xarr.xr9.xc1.sn)={vdd} v(xmac.xarr.xr9.xc2.sn)=0 v(xmac.xarr.xr9.xc3.sn)={vdd} v(xmac.xarr.xr9.xc4.sn)=0 v(xmac.xarr.xr9.xc5.sn)={vdd}
-.ic v(xmac.xarr.xr9.xc6.sn)=0 v(xmac.xarr.xr9.xc7.sn)={vdd} v(xmac.xarr.xr9.xc8.sn)=0 v(xmac.xarr.xr9.xc9.sn)={vdd} v(xmac.xarr.xr9.xc10.sn)=0 v(xmac.xarr.xr9.xc11.sn)={vdd}
-.ic v(xmac.xarr.xr9.xc12.sn)=0 v(xmac.xarr.xr9.xc13.sn)={vdd} v(xmac.xarr.xr9.xc14.sn)=0 v(xmac.xarr.xr9.xc15.sn)={vdd} v(xmac.xarr.xr9.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr10.xc0.sn)={vdd} v(xmac.xarr.xr10.xc1.sn)=0 v(xmac.xarr.xr10.xc2.sn)={vdd} v(xmac.xarr.xr10.xc3.sn)=0 v(xmac.xarr.xr10.xc4.sn)={vdd} v(xmac.xarr.xr10.xc5.sn)=0
-.ic v(xmac.xarr.xr10.xc6.sn)={vdd} v(xmac.xarr.xr10.xc7.sn)=0 v(xmac.xarr.xr10.xc8.sn)={vdd} v(xmac.xarr.xr10.xc9.sn)=0 v(xmac.xarr.xr10.xc10.sn)={vdd} v(xmac.xarr.xr10.xc11.sn)=0
-.ic v(xmac.xarr.xr10.xc12.sn)={vdd} v(xmac.xarr.xr10.xc13.sn)=0 v(xmac.xarr.xr10.xc14.sn)={vdd} v(xmac.xarr.xr10.xc15.sn)=0 v(xmac.xarr.xr10.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr11.xc0.sn)=0 v(xmac.xarr.xr11.xc1.sn)={vdd} v(xmac.xarr.xr11.xc2.sn)=0 v(xmac.xarr.xr11.xc3.sn)={vdd} v(xmac.xarr.xr11.xc4.sn)=0 v(xmac.xarr.xr11.xc5.sn)={vdd}
-.ic v(xmac.xarr.xr11.xc6.sn)=0 v(xmac.xarr.xr11.xc7.sn)={vdd} v(xmac.xarr.xr11.xc8.sn)=0 v(xmac.xarr.xr11.xc9.sn)={vdd} v(xmac.xarr.xr11.xc10.sn)=0 v(xmac.xarr.xr11.xc11.sn)={vdd}
-.ic v(xmac.xarr.xr11.xc12.sn)=0 v(xmac.xarr.xr11.xc13.sn)={vdd} v(xmac.xarr.xr11.xc14.sn)=0 v(xmac.xarr.xr11.xc15.sn)={vdd} v(xmac.xarr.xr11.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr12.xc0.sn)={vdd} v(xmac.xarr.xr12.xc1.sn)=0 v(xmac.xarr.xr12.xc2.sn)={vdd} v(xmac.xarr.xr12.xc3.sn)=0 v(xmac.xarr.xr12.xc4.sn)={vdd} v(xmac.xarr.xr12.xc5.sn)=0
-.ic v(xmac.xarr.xr12.xc6.sn)={vdd} v(xmac.xarr.xr12.xc7.sn)=0 v(xmac.xarr.xr12.xc8.sn)={vdd} v(xmac.xarr.xr12.xc9.sn)=0 v(xmac.xarr.xr12.xc10.sn)={vdd} v(xmac.xarr.xr12.xc11.sn)=0
-.ic v(xmac.xarr.xr12.xc12.sn)={vdd} v(xmac.xarr.xr12.xc13.sn)=0 v(xmac.xarr.xr12.xc14.sn)={vdd} v(xmac.xarr.xr12.xc15.sn)=0 v(xmac.xarr.xr12.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr13.xc0.sn)=0 v(xmac.xarr.xr13.xc1.sn)={vdd} v(xmac.xarr.xr13.xc2.sn)=0 v(xmac.xarr.xr13.xc3.sn)={vdd} v(xmac.xarr.xr13.xc4.sn)=0 v(xmac.xarr.xr13.xc5.sn)={vdd}
-.ic v(xmac.xarr.xr13.xc6.sn)=0 v(xmac.xarr.xr13.xc7.sn)={vdd} v(xmac.xarr.xr13.xc8.sn)=0 v(xmac.xarr.xr13.xc9.sn)={vdd} v(xmac.xarr.xr13.xc10.sn)=0 v(xmac.xarr.xr13.xc11.sn)={vdd}
-.ic v(xmac.xarr.xr13.xc12.sn)=0 v(xmac.xarr.xr13.xc13.sn)={vdd} v(xmac.xarr.xr13.xc14.sn)=0 v(xmac.xarr.xr13.xc15.sn)={vdd} v(xmac.xarr.xr13.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr14.xc0.sn)={vdd} v(xmac.xarr.xr14.xc1.sn)=0 v(xmac.xarr.xr14.xc2.sn)={vdd} v(xmac.xarr.xr14.xc3.sn)=0 v(xmac.xarr.xr14.xc4.sn)={vdd} v(xmac.xarr.xr14.xc5.sn)=0
-.ic v(xmac.xarr.xr14.xc6.sn)={vdd} v(xmac.xarr.xr14.xc7.sn)=0 v(xmac.xarr.xr14.xc8.sn)={vdd} v(xmac.xarr.xr14.xc9.sn)=0 v(xmac.xarr.xr14.xc10.sn)={vdd} v(xmac.xarr.xr14.xc11.sn)=0
-.ic v(xmac.xarr.xr14.xc12.sn)={vdd} v(xmac.xarr.xr14.xc13.sn)=0 v(xmac.xarr.xr14.xc14.sn)={vdd} v(xmac.xarr.xr14.xc15.sn)=0 v(xmac.xarr.xr14.xcr.sn)={vdd}
-.ic v(xmac.xarr.xr15.xc0.sn)=0 v(xmac.xarr.xr15.xc1.sn)={vdd} v(xmac.xarr.xr15.xc2.sn)=0 v(xmac.xarr.xr15.xc3.sn)={vdd} v(xmac.xarr.xr15.xc4.sn)=0 v(xmac.xarr.xr15.xc5.sn)={vdd}
-.ic v(xmac.xarr.xr15.xc6.sn)=0 v(xmac.xarr.xr15.xc7.sn)={vdd} v(xmac.xarr.xr15.xc8.sn)=0 v(xmac.xarr.xr15.xc9.sn)={vdd} v(xmac.xarr.xr15.xc10.sn)=0 v(xmac.xarr.xr15.xc11.sn)={vdd}
-.ic v(xmac.xarr.xr15.xc12.sn)=0 v(xmac.xarr.xr15.xc13.sn)={vdd} v(xmac.xarr.xr15.xc14.sn)=0 v(xmac.xarr.xr15.xc15.sn)={vdd} v(xmac.xarr.xr15.xcr.sn)={vdd}
-
-* ------------------------------------------------------------------------------
-* Operating-point hints
-* ------------------------------------------------------------------------------
-* Idle levels of the row drivers, the sense timing chain and VPP at code 7
-
-.nodeset v(vpp)={vpp_target}
-.nodeset v(xmac.xrow.x0.lsx)={vpp_target} v(xmac.xrow.x0.lsy)={vbb} v(xmac.xrow.x0.lsb)={vbb} v(xmac.xrow.x0.wsb)={vdd} v(xmac.xrow.x0.rsb)={vdd} v(xmac.xrow.x0.rdrv)=0
-.nodeset v(xmac.xrow.x1.lsx)={vpp_target} v(xmac.xrow.x1.lsy)={vbb} v(xmac.xrow.x1.lsb)={vbb} v(xmac.xrow.x1.wsb)={vdd} v(xmac.xrow.x1.rsb)={vdd} v(xmac.xrow.x1.rdrv)=0
-.nodeset v(xmac.xrow.x2.lsx)={vpp_target} v(xmac.xrow.x2.lsy)={vbb} v(xmac.xrow.x2.lsb)={vbb} v(xmac.xrow.x2.wsb)={vdd} v(xmac.xrow.x2.rsb)={vdd} v(xmac.xrow.x2.rdrv)=0
-.nodeset v(xmac.xrow.x3.lsx)={vpp_target} v(xmac.xrow.x3.lsy)={vbb} v(xmac.xrow.x3.lsb)={vbb} v(xmac.xrow.x3.wsb)={vdd} v(xmac.xrow.x3.rsb)={vdd} v(xmac.xrow.x3.rdrv)=0
-.nodeset v(xmac.xrow.x4.lsx)={vpp_target} v(xmac.xrow.x4.lsy)={vbb} v(xmac.xrow.x4.lsb)={vbb} v(xmac.xrow.x4.wsb)={vdd} v(xmac.xrow.x4.rsb)={vdd} v(xmac.xrow.x4.rdrv)=0
-.nodeset v(xmac.xrow.x5.lsx)={vpp_target} v(xmac.xrow.x5.lsy)={vbb} v(xmac.xrow.x5.lsb)={vbb} v(xmac.xrow.x5.wsb)={vdd} v(xmac.xrow.x5.rsb)={vdd} v(xmac.xrow.x5.rdrv)=0
-.nodeset v(xmac.xrow.x6.lsx)={vpp_target} v(xmac.xrow.x6.lsy)={vbb} v(xmac.xrow.x6.lsb)={vbb} v(xmac.xrow.x6.wsb)={vdd} v(xmac.xrow.x6.rsb)={vdd} v(xmac.xrow.x6.rdrv)=0
-.nodeset v(xmac.xrow.x7.lsx)={vpp_target} v(xmac.xrow.x7.lsy)={vbb} v(xmac.xrow.x7.lsb)={vbb} v(xmac.xrow.x7.wsb)={vdd} v(xmac.xrow.x7.rsb)={vdd} v(xmac.xrow.x7.rdrv)=0
-.nodeset v(xmac.xrow.x8.lsx)={vpp_target} v(xmac.xrow.x8.lsy)={vbb} v(xmac.xrow.x8.lsb)={vbb} v(xmac.xrow.x8.wsb)={vdd} v(xmac.xrow.x8.rsb)={vdd} v(xmac.xrow.x8.rdrv)=0
-.nodeset v(xmac.xrow.x9.lsx)={vpp_target} v(xmac.xrow.x9.lsy)={vbb} v(xmac.xrow.x9.lsb)={vbb} v(xmac.xrow.x9.wsb)={vdd} v(xmac.xrow.x9.rsb)={vdd} v(xmac.xrow.x9.rdrv)=0
-.nodeset v(xmac.xrow.x10.lsx)={vpp_target} v(xmac.xrow.x10.lsy)={vbb} v(xmac.xrow.x10.lsb)={vbb} v(xmac.xrow.x10.wsb)={vdd} v(xmac.xrow.x10.rsb)={vdd} v(xmac.xrow.x10.rdrv)=0
-.nodeset v(xmac.xrow.x11.lsx)={vpp_target} v(xmac.xrow.x11.lsy)={vbb} v(xmac.xrow.x11.lsb)={vbb} v(xmac.xrow.x11.wsb)={vdd} v(xmac.xrow.x11.rsb)={vdd} v(xmac.xrow.x11.rdrv)=0
-.nodeset v(xmac.xrow.x12.lsx)={vpp_target} v(xmac.xrow.x12.lsy)={vbb} v(xmac.xrow.x12.lsb)={vbb} v(xmac.xrow.x12.wsb)={vdd} v(xmac.xrow.x12.rsb)={vdd} v(xmac.xrow.x12.rdrv)=0
-.nodeset v(xmac.xrow.x13.lsx)={vpp_target} v(xmac.xrow.x13.lsy)={vbb} v(xmac.xrow.x13.lsb)={vbb} v(xmac.xrow.x13.wsb)={vdd} v(xmac.xrow.x13.rsb)={vdd} v(xmac.xrow.x13.rdrv)=0
-.nodeset v(xmac.xrow.x14.lsx)={vpp_target} v(xmac.xrow.x14.lsy)={vbb} v(xmac.xrow.x14.lsb)={vbb} v(xmac.xrow.x14.wsb)={vdd} v(xmac.xrow.x14.rsb)={vdd} v(xmac.xrow.x14.rdrv)=0
-.nodeset v(xmac.xrow.x15.lsx)={vpp_target} v(xmac.xrow.x15.lsy)={vbb} v(xmac.xrow.x15.lsb)={vbb} v(xmac.xrow.x15.wsb)={vdd} v(xmac.xrow.x15.rsb)={vdd} v(xmac.xrow.x15.rdrv)=0
-.nodeset v(xmac.xsen.d1)={vdd} v(xmac.xsen.d2)=0 v(xmac.xsen.d3)={vdd} v(xmac.xsen.d4)=0 v(xmac.xsen.saeb)={vdd} v(xmac.xsen.sae)=0 v(xmac.xsen.rphb)={vdd}
-
-* sparse LU of the array matrix
-.options klu
+.options klu reltol=2e-3 trtol=1
 
 * ------------------------------------------------------------------------------
 * States

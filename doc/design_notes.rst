@@ -306,3 +306,53 @@ ramp VPP follows VDD18 up to 1.79 V at tt and 1.88 V at ff_hot for 0.3 to
 0.4 us, so every write PMOS gate briefly sees more than its 1.6 V rating; a
 10 us ramp still overshoots by about 120 mV at code 7. The vpp_start row
 passes. A soft start, or a supply ramp rate in the datasheet, is still needed.
+
+5. Benches
+==========
+
+5.1 Operating points by gmin stepping
+-------------------------------------
+
+Every slice bench of the macro started with a singular matrix at a decoder
+output and dynamic gmin stepping, about 470 Newton iterations, which took
+38 s of the 86 s sense_trip run at tt. The hints of the bench states covered
+only the row drivers and the sense timing chain. They now also set the idle
+levels of the decoder, the word lines, the write bitlines, the preamplifier
+and latch nodes, and the regulator settled at its trim code. The operating
+point then converges directly, and sense_trip takes 51 s with the same
+figures. The regulator's follower gate moves from 0.57 V at tt to 0.91 V at
+ff_hot, so its hint is only near, and the whole-macro benches still need gmin
+stepping, for the control logic.
+
+5.2 Storage states rejected inside the macro
+--------------------------------------------
+
+With the array drawn, every whole-macro bench stopped with '.ic syntax error'
+on its first storage node. signoff gives the extracted array the schematic's
+net names with the hierarchy flattened (xr0/xc0/sn becomes xr0_xc0_sn), and
+maps a deck's schematic paths to them only for instances at the deck's top
+level. Inside habit_macro, which the deck includes itself, the path stayed
+xmac.xarr.xr0.xc0.sn. The bench states now write the flat names there.
+
+5.3 Sense trip read on a moving sense node
+------------------------------------------
+
+With the eighth-scale reference, the sense node of column 0 lags the current
+ramp by about 0.6 ns (26 kohm on the node), and a rising ramp of 0.4 uA/ns
+crossed the reference 3.7 % late. The ramp now rises and falls back at the
+same rate, and the trip point is the mean of the two crossings, each against
+the reference current of its own instant. The reference current itself falls
+by 6 % over the 50 ns that the bench holds the read, so a single ratio of
+averages was wrong by 0.1 %.
+
+5.4 Hold without a step limit
+-----------------------------
+
+The hold benches took the 20 us hold at a fixed step limit (1 ns in hold,
+32 to 42 CPU minutes at ff_hot). They now run with no step limit, and a
+pacing source puts time points every 0.2 ns (hold_cell) or 0.5 ns (hold) over
+the write, the release of the bitlines and the reads. ngspice cuts the step
+after each such point to a tenth of the spacing, so the steps there stay under
+0.4 of the spacing. Without pacing, hold_cell at ff_hot wrote its zero 8.6 mV
+low and read the sense signal 0.7 mV high; with it, every figure is within
+0.6 mV and 0.01 uA of a run at reltol = 1e-4 with 20 ps pacing.

@@ -5,6 +5,7 @@
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 
 ROWS    = 16
 COLUMNS = 16
@@ -13,6 +14,10 @@ ONE  = "{one_level}"
 ZERO = "{zero_level}"
 LOW  = "0"
 HIGH = "{vdd}"
+
+MIDDLE_CODE = 4
+VPP_BASE    = 1.20
+VPP_STEP    = 0.04
 
 
 class StateError(Exception):
@@ -51,29 +56,39 @@ def disturb_first(row, column):
     return 0 if (row, column) == (5, 9) else 1
 
 
-# name: (hierarchy prefix, cell levels, reference level, Q bits at the start)
-# Q bits start opposite to the first value read, so a read that does not
+@dataclass(frozen=True)
+class Bench:
+    prefix:    str
+    levels:    list
+    reference: str
+    outputs:   list
+    code:      int = MIDDLE_CODE
+
+
+def checkerboard_outputs():
+    return [1 - checkerboard_bit(0, column) for column in range(COLUMNS)]
+
+
+def checkerboard_levels():
+    return grid(lambda row, column: opposite(checkerboard_bit(row, column)))
+
+
+# Outputs start opposite to the first value read, so a read that does not
 # happen counts as an error. Cells start opposite to the first value written,
 # so a write that does not happen shows.
 BENCHES = {
-    "column":     ("",      grid(column_data),                              ONE,
-                   [0, 1, 0, 1] + [0] * 12),
-    "sense_trip": ("",      grid(lambda row, column: ZERO),                 ONE,
-                   [0] * 16),
-    "access":     ("",      grid(column_data),                              ONE,
-                   [0, 1, 0, 1] + [0] * 12),
-    "hold_cell":  ("",      grid(lambda row, column: {(0, 0): ZERO, (0, 1): ONE}.get((row, column), ONE)), ONE,
-                   [0, 1] + [0] * 14),
-    "pattern":    ("xmac.", grid(lambda row, column: opposite(checkerboard_bit(row, column))), ZERO,
-                   [1 - checkerboard_bit(0, column) for column in range(COLUMNS)]),
-    "power":      ("xmac.", grid(lambda row, column: opposite(checkerboard_bit(row, column))), ZERO,
-                   [1 - checkerboard_bit(0, column) for column in range(COLUMNS)]),
-    "hold":       ("xmac.", grid(lambda row, column: opposite(checkerboard_bit(row, column))), ZERO,
-                   [1 - checkerboard_bit(0, column) for column in range(COLUMNS)]),
-    "disturb":    ("xmac.", grid(lambda row, column: opposite(disturb_first(row, column))), ZERO,
-                   [0] * 16),
-    "soa":        ("xmac.", grid(lambda row, column: HIGH if checkerboard_bit(row, column) else LOW), HIGH,
-                   [0] * 16),
+    "column":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12),
+    "sense_trip": Bench("", grid(lambda row, column: ZERO), ONE, [0] * 16),
+    "access":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12),
+    "hold_cell":  Bench("", grid(lambda row, column: {(0, 0): ZERO, (0, 1): ONE}.get((row, column), ONE)),
+                        ONE, [0, 1] + [0] * 14),
+    "pattern":    Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
+    "power":      Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
+    "hold":       Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
+    "disturb":    Bench("xmac.", grid(lambda row, column: opposite(disturb_first(row, column))), ZERO,
+                        [0] * 16),
+    "soa":        Bench("xmac.", grid(lambda row, column: HIGH if checkerboard_bit(row, column) else LOW),
+                        HIGH, [0] * 16, code=7),
 }
 
 
@@ -85,14 +100,26 @@ def chunks(words, size=6):
     return [words[index:index + size] for index in range(0, len(words), size)]
 
 
+def storage_node(prefix, row, cell):
+    """Storage node of a cell in the extracted array.
+
+    signoff renames the schematic paths of an extracted cell (x1/n becomes x1_n)
+    only for instances at the deck's top level. Inside habit_macro, which the
+    deck includes itself, the flat names are written here.
+    """
+    if prefix:
+        return f"{prefix}xarr.xr{row}_x{cell}_sn"
+    return f"xarr.xr{row}.x{cell}.sn"
+
+
 def cell_lines(prefix, levels, reference):
     if len(levels) != ROWS or any(len(row) != COLUMNS for row in levels):
         raise StateError("the array needs 16 rows of 16 levels")
     words = []
     for row in range(ROWS):
         for column in range(COLUMNS):
-            words.append(f"v({prefix}xarr.xr{row}.xc{column}.sn)={levels[row][column]}")
-        words.append(f"v({prefix}xarr.xr{row}.xcr.sn)={reference}")
+            words.append(f"v({storage_node(prefix, row, f'c{column}')})={levels[row][column]}")
+        words.append(f"v({storage_node(prefix, row, 'cr')})={reference}")
     return [".ic " + " ".join(group) for group in chunks(words)]
 
 
@@ -105,34 +132,92 @@ def output_lines(prefix, bits):
         words.append(f"v(q{column})={level}")
         words.append(f"v({prefix}xsen.xs{column}.xla.qi)={level}")
         words.append(f"v({prefix}xsen.xs{column}.xla.qb)={complement}")
+        words.append(f"v({prefix}xsen.xs{column}.xla.qx)={complement}")
     return [".ic " + " ".join(group) for group in chunks(words)]
 
 
-def row_hints(prefix):
+def nodesets(words):
+    return [".nodeset " + " ".join(group) for group in chunks(words)]
+
+
+def level(bit):
+    return HIGH if bit else LOW
+
+
+def vpp_level(code):
+    return VPP_BASE + VPP_STEP * code
+
+
+def row_hints(prefix, code):
+    """Idle rows: RWL at VRD, WWL at VPP."""
     lines = []
     for row in range(ROWS):
         base = f"{prefix}xrow.x{row}."
         lines.append(f".nodeset v({base}lsx)={{vbb+1.66}} v({base}lsy)={{vbb}} v({base}lsb)={{vbb}}"
-                     f" v({base}wsb)={{vdd}} v({base}rsb)={{vdd}} v({base}rdrv)=0")
+                     f" v({base}wsb)={{vdd}} v({base}rsb)={{vdd}} v({base}rdrv)=0"
+                     f" v({prefix}rwl{row})={{vrd}} v({prefix}wwl{row})={vpp_level(code):.2f}")
     return lines
+
+
+def write_hints(prefix):
+    """Write drivers disabled, every write bitline parked at VRD."""
+    words = [f"v({prefix}xwd.denb)={HIGH}", f"v({prefix}xwd.deni)={LOW}"]
+    words += [f"v({prefix}wbl{column})={{vrd}}" for column in range(COLUMNS)]
+    words.append(f"v({prefix}wblr)={{vrd}}")
+    return nodesets(words)
+
+
+def decoder_hints(prefix, address=0):
+    """Decoder levels with both phases low; every bench starts at row 0."""
+    base = f"{prefix}xdec."
+    bits = [(address >> bit) & 1 for bit in range(4)]
+    words = [f"v({base}a{bit}b)={level(1 - bits[bit])}" for bit in range(4)]
+    words += [f"v({base}rphb)={HIGH}", f"v({base}wphb)={HIGH}"]
+    low, high = address & 3, address >> 2
+    for index in range(4):
+        words += [f"v({base}pl{index}b)={level(index != low)}", f"v({base}pl{index})={level(index == low)}",
+                  f"v({base}ph{index}b)={level(index != high)}", f"v({base}ph{index})={level(index == high)}"]
+    for row in range(ROWS):
+        words += [f"v({base}xrow{row}.rowb)={level(row != address)}",
+                  f"v({prefix}rsel{row})={LOW}", f"v({prefix}wsel{row})={LOW}"]
+    return nodesets(words)
+
+
+def regulator_hints(prefix, code):
+    """VPP regulator settled at its code: FB at VREF, each tap on the divider."""
+    base = f"{prefix}xvpp."
+    stage = f"{base}xstage."
+    vpp = vpp_level(code)
+    words = [f"v(vpp)={vpp:.2f}", f"v({stage}xch.1)={vpp:.2f}",
+             f"v({base}fb)={{vref}}", f"v({base}biasp)={{vdd18-0.97}}", f"v({base}xota.tail)={{vref+0.65}}",
+             f"v({base}xota.diode)={{vref}}", f"v({base}drive)={{vref}}", f"v({base}xota.lag)={{vref}}",
+             f"v({base}xota.xcz.1)={{vref}}", f"v({stage}gate)={{vdd18-0.6}}"]
+    words += [f"v({stage}tap{tap})={{vref*{vpp / vpp_level(tap):.4f}}}" for tap in range(8)]
+    for bit in range(3):
+        value = (code >> bit) & 1
+        words += [f"v({stage}t{bit})={level(value)}", f"v({stage}t{bit}b)={level(1 - value)}"]
+    for tap in range(8):
+        words += [f"v({stage}xt{tap}.sel)={level(tap == code)}", f"v({stage}xt{tap}.selb)={level(tap != code)}"]
+    return nodesets(words)
 
 
 def sense_hints(prefix):
     base = f"{prefix}xsen."
     idle = {"d1": HIGH, "d2": LOW, "d3": HIGH, "d4": LOW, "saeb": HIGH, "sae": LOW,
-            "rphb": HIGH, "rphx": HIGH, "rphd": LOW, "rphdb": HIGH, "bda": HIGH, "bdb": LOW,
+            "rphb": HIGH, "rphx": HIGH, "rphd": LOW, "rphdb": HIGH, "bda": HIGH,
             "ce1": LOW, "ce2": HIGH, "cen": LOW, "lg": "{vdd18}", "vl": "{vrd}", "sr": "{vrd}",
             "rblx": "{vrd}", "vclamp": "{vrd+0.35}"}
     words = [f"v({base}{node})={level}" for node, level in idle.items()]
     for column in range(COLUMNS):
         inner = f"{base}xs{column}."
-        words += [f"v({inner}sd)={{vrd}}", f"v({inner}xla.outp)={{vdd}}", f"v({inner}xla.outn)={{vdd}}"]
-    return [".nodeset " + " ".join(group) for group in chunks(words)]
+        words += [f"v({inner}sd)={{vrd}}"]
+        words += [f"v({inner}xla.{node})={{vdd}}" for node in ("ap", "an", "xp", "xn", "outp", "outn")]
+    return nodesets(words)
 
 
 def deck_lines(name):
     try:
-        prefix, levels, reference, bits = BENCHES[name]
+        bench = BENCHES[name]
     except KeyError:
         raise StateError(f"no state for bench {name}") from None
     lines = [
@@ -143,12 +228,16 @@ def deck_lines(name):
         "",
         "* stored data",
     ]
-    lines += cell_lines(prefix, levels, reference)
+    lines += cell_lines(bench.prefix, bench.levels, bench.reference)
     lines += ["", "* outputs and output latches"]
-    lines += output_lines(prefix, bits)
-    lines += ["", "* idle levels of the row drivers and the sense timing"]
-    lines += row_hints(prefix)
-    lines += sense_hints(prefix)
+    lines += output_lines(bench.prefix, bench.outputs)
+    lines += ["", "* idle levels of the decoder, the row and write drivers and the sense timing"]
+    lines += decoder_hints(bench.prefix)
+    lines += row_hints(bench.prefix, bench.code)
+    lines += write_hints(bench.prefix)
+    lines += sense_hints(bench.prefix)
+    lines += ["", f"* regulator settled at trim code {bench.code}"]
+    lines += regulator_hints(bench.prefix, bench.code)
     return "\n".join(lines) + "\n"
 
 

@@ -12,7 +12,7 @@ START_NS  = 20.0
 SETTLE_NS = 1.0
 EDGE_NS   = 0.1
 RESET_NS  = 5.0
-PACE_NS   = 0.1
+PACE_NS   = 0.5
 ROWS      = 16
 COLUMNS   = 16
 
@@ -164,10 +164,17 @@ def format_points(points):
 
 
 def pacing_points(edges, resume):
-    """Corners every PACE_NS over the cycles after the stop, alternating 0 and 1 mV."""
-    start = edges[resume] - 1.0
-    count = int(round((edges[-1] + PERIOD_NS - start) / PACE_NS))
-    return [(start + index * PACE_NS, index % 2) for index in range(count + 1)]
+    """Corners every PACE_NS over the cycles before and after the stop, alternating 0 and 1 mV.
+
+    The stop itself gets no corner, so the run takes it at whatever step the
+    truncation error allows.
+    """
+    windows = [(edges[0] - 1.0, edges[resume - 1] + PERIOD_NS), (edges[resume] - 1.0, edges[-1] + PERIOD_NS)]
+    points = []
+    for start, end in windows:
+        count = int(round((end - start) / PACE_NS))
+        points += [(start + index * PACE_NS, index % 2) for index in range(count + 1)]
+    return points
 
 
 def deck_lines(name, cycles, resume=None, stop_ns=0.0):
@@ -197,9 +204,10 @@ def deck_lines(name, cycles, resume=None, stop_ns=0.0):
         corners = continued([f"{time:.10g}n {level}m" for time, level in pacing_points(edges, resume)])
         lines += [
             "",
-            "* Step pacing: every corner of this source is a time point, so the reads after",
-            f"* the stop get a time point at least every {PACE_NS:g} ns while the hold runs at",
-            "* the deck's own step limit. It drives nothing of the macro.",
+            f"* Step pacing: every corner of this source is a time point, {PACE_NS:g} ns apart over",
+            "* the cycles before and after the stop and none in it. After each corner the",
+            f"* step starts at a tenth of the spacing, so no step exceeds {0.4 * PACE_NS:g} ns there. It",
+            "* drives nothing of the macro.",
             f"VPACE pace 0 pwl({corners})",
             "RPACE pace 0 1meg",
         ]

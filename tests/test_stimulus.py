@@ -97,13 +97,16 @@ def test_command_line_rejects_unknown_sequence(tmp_path):
         stimulus.main(["nosuch", "-o", str(tmp_path / "x.inc")])
 
 
-def test_hold_paces_only_the_reads_after_the_stop():
+def test_hold_paces_the_cycles_and_not_the_stop():
+    edges = stimulus.edge_times(2 * stimulus.ROWS, stimulus.ROWS, stimulus.HOLD_NS)
     text = stimulus.deck_lines("hold", stimulus.hold(), stimulus.ROWS, stimulus.HOLD_NS)
-    points = stimulus.pacing_points(stimulus.edge_times(2 * stimulus.ROWS, stimulus.ROWS, stimulus.HOLD_NS),
-                                    stimulus.ROWS)
+    points = stimulus.pacing_points(edges, stimulus.ROWS)
+    times = [time for time, _ in points]
     assert "VPACE pace 0 pwl(" in text
-    assert points[0][0] > stimulus.HOLD_NS
-    assert abs(points[1][0] - points[0][0] - stimulus.PACE_NS) < 1e-9
+    assert times[0] < edges[0] and times[-1] > edges[-1]
+    assert not [time for time in times if edges[stimulus.ROWS - 1] + stimulus.PERIOD_NS < time < edges[stimulus.ROWS] - 1.0]
+    gaps = [later - earlier for earlier, later in zip(times, times[1:])]
+    assert sum(gap > stimulus.PACE_NS + 1e-9 for gap in gaps) == 1
 
 
 def test_pattern_has_no_pacing_source():
