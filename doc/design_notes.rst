@@ -320,9 +320,9 @@ only the row drivers and the sense timing chain. They now also set the idle
 levels of the decoder, the word lines, the write bitlines, the preamplifier
 and latch nodes, and the regulator settled at its trim code. The operating
 point then converges directly, and sense_trip takes 51 s with the same
-figures. The regulator's follower gate moves from 0.57 V at tt to 0.91 V at
-ff_hot, so its hint is only near, and the whole-macro benches still need gmin
-stepping, for the control logic.
+figures. The whole-macro benches also needed gmin stepping, about 515
+iterations and 50 s at ff_hot, until the control logic got hints for its reset
+state (latches and flags cleared, both phases low).
 
 5.2 Storage states rejected inside the macro
 --------------------------------------------

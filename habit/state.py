@@ -167,6 +167,18 @@ def write_hints(prefix):
     return nodesets(words)
 
 
+def control_hints(prefix):
+    """Control logic held in reset: latches and flags cleared, both phases low."""
+    base = f"{prefix}xctrl."
+    words = [f"v({prefix}{net})={LOW}" for net in ["rph", "wph", "den"] + [f"al{bit}" for bit in range(4)]]
+    words += [f"v({prefix}dq{column})={LOW}" for column in range(COLUMNS)]
+    words += [f"v({base}{net})={LOW}" for net in ("ce_latched", "we_latched", "read_latched", "write_latched",
+                                                  "write_flag")]
+    words += [f"v({base}clk_delayed{stage})={LOW}" for stage in range(1, 6)]
+    words += [f"v({base}read_phase_n)={HIGH}", f"v({base}write_phase_n)={HIGH}"]
+    return nodesets(words)
+
+
 def decoder_hints(prefix, address=0):
     """Decoder levels with both phases low; every bench starts at row 0."""
     base = f"{prefix}xdec."
@@ -231,6 +243,9 @@ def deck_lines(name):
     lines += cell_lines(bench.prefix, bench.levels, bench.reference)
     lines += ["", "* outputs and output latches"]
     lines += output_lines(bench.prefix, bench.outputs)
+    if bench.prefix:
+        lines += ["", "* control logic in reset"]
+        lines += control_hints(bench.prefix)
     lines += ["", "* idle levels of the decoder, the row and write drivers and the sense timing"]
     lines += decoder_hints(bench.prefix)
     lines += row_hints(bench.prefix, bench.code)
