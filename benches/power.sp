@@ -63,7 +63,6 @@ CQ13  q13 0 10f
 CQ14  q14 0 10f
 CQ15  q15 0 10f
 
-
 * ------------------------------------------------------------------------------
 * Numerics
 * ------------------------------------------------------------------------------

@@ -169,7 +169,11 @@ later. Runs with a 50 ps step limit, a tighter tolerance or trtol = 1 moved the
 ff_hot count between 144 and 225, which is what a decision taken on so small
 a signal does. A later SAE would cost access time that ss_hot does not have
 (3.55 ns against 4 ns), so the fix is a faster or better damped reference
-node. This is open.
+node.
+
+With the resistive front ends and the eighth-scale reference node, the
+disturb bench reads all 512 bits right at tt and at ff_hot (extracted array,
+0.2 ns step limit), and read access is 3.47 ns at ss_hot.
 
 1.15 Decisions repeated at ff_hot
 ---------------------------------
