@@ -73,7 +73,7 @@ CQ15  q15 0 10f
 * as in the other whole-macro benches, and the stopped clock is taken at
 * whatever step the truncation error allows.
 
-.options klu reltol=2e-3 trtol=1
+.options klu reltol=1e-3 trtol=1
 
 * ------------------------------------------------------------------------------
 * Run and compare

@@ -126,14 +126,14 @@ let vhalf = 0.5*vsup
 let tdone = tstart + 4.9e-9
 let tstop = tstart + 6e-9
 save v(q0) v(q1) v(xsen.sae) v(xsen.sr) v(xsen.xs0.sd) v(xsen.xs1.sd) i(vm0) i(vm1) i(vmr)
-+ v(xarr.xr0.xc0.sn) v(xarr.xr0.xc1.sn) v(xarr.xr0.xcr.sn)
++ v(xarr.xr0_xc0_sn) v(xarr.xr0_xc1_sn) v(xarr.xr0_xcr_sn)
 tran 1n $&tstop 0 $&tstop
 
-meas tran sn_one_written  find v(xarr.xr0.xc0.sn) at=10e-9
-meas tran sn_zero_written find v(xarr.xr0.xc1.sn) at=10e-9
-meas tran sn_one_held     find v(xarr.xr0.xc0.sn) at=$&tstart
-meas tran sn_zero_held    find v(xarr.xr0.xc1.sn) at=$&tstart
-meas tran sn_ref_held     find v(xarr.xr0.xcr.sn) at=$&tstart
+meas tran sn_one_written  find v(xarr.xr0_xc0_sn) at=10e-9
+meas tran sn_zero_written find v(xarr.xr0_xc1_sn) at=10e-9
+meas tran sn_one_held     find v(xarr.xr0_xc0_sn) at=$&tstart
+meas tran sn_zero_held    find v(xarr.xr0_xc1_sn) at=$&tstart
+meas tran sn_ref_held     find v(xarr.xr0_xcr_sn) at=$&tstart
 
 meas tran tsae   when v(xsen.sae)=$&vhalf rise=1
 meas tran ione   find i(vm0) at=tsae

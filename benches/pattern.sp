@@ -67,10 +67,10 @@ CQ15  q15 0 10f
 * Numerics
 * ------------------------------------------------------------------------------
 * Every cell starts opposite to the first value written to it, and every
-* reference cell at zero (state include). trtol = 1 and reltol = 1e-3 put at
-* least a dozen time points through each StrongARM regeneration at ff_hot, the
-* fastest corner; looser truncation control stepped across it there and latched
-* wrong decisions.
+* reference cell at zero (state include). trtol = 1 and reltol = 1e-3 put
+* 11 or more time points through each StrongARM regeneration at ff_hot,
+* the fastest corner (regen_points); looser truncation control stepped
+* across it there and latched wrong decisions.
 
 .options klu reltol=1e-3 trtol=1
 

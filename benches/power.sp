@@ -67,10 +67,11 @@ CQ15  q15 0 10f
 * Numerics
 * ------------------------------------------------------------------------------
 * Every cell starts opposite to the first value written to it, and every
-* reference cell at zero (state include). trtol = 1 and the 0.2 ns step limit
-* keep the integrator from stepping across the StrongARM regeneration.
+* reference cell at zero (state include). trtol = 1 and reltol = 1e-3,
+* as in the pattern bench, put 11 or more time points through each StrongARM
+* regeneration at ff_hot, the fastest corner.
 
-.options klu reltol=2e-3 trtol=1
+.options klu reltol=1e-3 trtol=1
 
 * ------------------------------------------------------------------------------
 * Run and measure

@@ -145,7 +145,7 @@ XARR
 * ------------------------------------------------------------------------------
 
 .save v(rsel0) v(rwl0) v(rwl8) v(vrd) v(wsel1) v(wwl0) v(wwl1) v(wwl2) v(wwl15)
-+ v(xarr.xr1.xc0.sn) v(xarr.xr2.xc0.sn) i(vpp) i(vbb) i(vrd) i(vssd)
++ v(xarr.xr1_xc0_sn) v(xarr.xr2_xc0_sn) i(vpp) i(vbb) i(vrd) i(vssd)
 
 .control
 set num_threads=1
@@ -163,8 +163,8 @@ meas tran tpulse trig v(wwl1) val=0 td=2.9n fall=1 targ v(wwl1) val=0 td=2.9n ri
 meas tran wwl0_min min v(wwl0) from=2.9n to=9.9n
 meas tran wwl2_min min v(wwl2) from=2.9n to=9.9n
 meas tran wwl15_min min v(wwl15) from=2.9n to=9.9n
-meas tran sn_written find v(xarr.xr1.xc0.sn) at=9.9n
-meas tran sn_kept find v(xarr.xr2.xc0.sn) at=9.9n
+meas tran sn_written find v(xarr.xr1_xc0_sn) at=9.9n
+meas tran sn_kept find v(xarr.xr2_xc0_sn) at=9.9n
 let wwl_floor = 1.20 - 0.05
 let errors = (sn_written gt vmid) + (sn_kept lt vmid)
 let errors = errors + (wwl0_min lt wwl_floor) + (wwl2_min lt wwl_floor) + (wwl15_min lt wwl_floor)
@@ -185,8 +185,8 @@ meas tran tpulse trig v(wwl1) val=0 td=2.9n fall=1 targ v(wwl1) val=0 td=2.9n ri
 meas tran wwl0_min min v(wwl0) from=2.9n to=9.9n
 meas tran wwl2_min min v(wwl2) from=2.9n to=9.9n
 meas tran wwl15_min min v(wwl15) from=2.9n to=9.9n
-meas tran sn_written find v(xarr.xr1.xc0.sn) at=9.9n
-meas tran sn_kept find v(xarr.xr2.xc0.sn) at=9.9n
+meas tran sn_written find v(xarr.xr1_xc0_sn) at=9.9n
+meas tran sn_kept find v(xarr.xr2_xc0_sn) at=9.9n
 meas tran charge integ i(vpp) from=2.9n to=9.9n
 meas tran ipp avg i(vpp) from=15.5n to=17n
 meas tran ibb avg i(vbb) from=15.5n to=17n

@@ -118,7 +118,7 @@ CQ15  q15 0 10f
 * can hold, every reference cell holding a one, and VPP at code 7 (state
 * include).
 
-.options klu reltol=2e-3 trtol=1
+.options klu reltol=1e-3 trtol=1
 
 * ------------------------------------------------------------------------------
 * States

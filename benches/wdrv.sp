@@ -131,23 +131,23 @@ XARR
 * ------------------------------------------------------------------------------
 
 .save v(den) v(vrd) v(wbl0) v(wbl1) v(wblr)
-+ v(xarr.xr0.xc0.sn)
-+ v(xarr.xr0.xc1.sn)
-+ v(xarr.xr0.xc2.sn)
-+ v(xarr.xr0.xc3.sn)
-+ v(xarr.xr0.xc4.sn)
-+ v(xarr.xr0.xc5.sn)
-+ v(xarr.xr0.xc6.sn)
-+ v(xarr.xr0.xc7.sn)
-+ v(xarr.xr0.xc8.sn)
-+ v(xarr.xr0.xc9.sn)
-+ v(xarr.xr0.xc10.sn)
-+ v(xarr.xr0.xc11.sn)
-+ v(xarr.xr0.xc12.sn)
-+ v(xarr.xr0.xc13.sn)
-+ v(xarr.xr0.xc14.sn)
-+ v(xarr.xr0.xc15.sn)
-+ v(xarr.xr0.xcr.sn)
++ v(xarr.xr0_xc0_sn)
++ v(xarr.xr0_xc1_sn)
++ v(xarr.xr0_xc2_sn)
++ v(xarr.xr0_xc3_sn)
++ v(xarr.xr0_xc4_sn)
++ v(xarr.xr0_xc5_sn)
++ v(xarr.xr0_xc6_sn)
++ v(xarr.xr0_xc7_sn)
++ v(xarr.xr0_xc8_sn)
++ v(xarr.xr0_xc9_sn)
++ v(xarr.xr0_xc10_sn)
++ v(xarr.xr0_xc11_sn)
++ v(xarr.xr0_xc12_sn)
++ v(xarr.xr0_xc13_sn)
++ v(xarr.xr0_xc14_sn)
++ v(xarr.xr0_xc15_sn)
++ v(xarr.xr0_xcr_sn)
 
 .control
 set num_threads=1
@@ -190,8 +190,8 @@ let park_mv = 1e3 * (park_1 + park_2 + abs(park_1 - park_2)) / 2
 let errors = 0
 let col = 0
 while col < 16
-  meas tran sn1 find v(xarr.xr0.xc{$&col}.sn) at=13.9n
-  meas tran sn2 find v(xarr.xr0.xc{$&col}.sn) at=24.9n
+  meas tran sn1 find v(xarr.xr0_xc{$&col}_sn) at=13.9n
+  meas tran sn2 find v(xarr.xr0_xc{$&col}_sn) at=24.9n
   if col % 2 eq 0
     let errors = errors + (sn1 lt vmid) + (sn2 gt vmid)
   else
@@ -199,8 +199,8 @@ while col < 16
   end
   let col = col + 1
 end
-meas tran snr1 find v(xarr.xr0.xcr.sn) at=13.9n
-meas tran snr2 find v(xarr.xr0.xcr.sn) at=24.9n
+meas tran snr1 find v(xarr.xr0_xcr_sn) at=13.9n
+meas tran snr2 find v(xarr.xr0_xcr_sn) at=24.9n
 let errors = errors + (snr1 lt vmid) + (snr2 lt vmid)
 
 echo "wbl_rise_ns = $&wbl_rise_ns"

@@ -137,7 +137,9 @@ XBD1 BDA    RPH    VDD   VDD   sg13_lv_pmos w=8u  l=0.13u
 XBD2 BDA    RPH    VSS   VSS   sg13_lv_nmos w=4u  l=0.13u
 * 0.49 pF against about 40 fF of switch gate: 0.93 of the VDD swing reaches LG
 XCB  BDA    LG     cap_cmim w=18u l=18u
-XRG  LG     VDD    VDD18 VDD18 sg13_lv_pmos w=0.3u l=0.5u
+* 5 um long: with VDD18 - VDD up to 0.81 V a 0.5 um device let LG rise and
+* the rail sag within 50 ns of a read held at ss_cold
+XRG  LG     VDD    VDD18 VDD18 sg13_lv_pmos w=0.3u l=5u
 * 20 um: about 0.1 V across it at 0.7 mA and ss_cold
 XSWL VL     LG     VDD18 VDD18 sg13_lv_pmos w=20u l=0.13u ng=4
 XCVL VL     VSS    cparasitic c=20f

@@ -591,6 +591,14 @@ voltage than the 12 um clamp at the same current density, and a full-width
 copy would draw 48 uA from VDD18 at all times. The replica is therefore an rppd
 from VDD18 at about 0.6 of the column's density, centred on ff_hot.
 
+The sense_trip bench holds a read for 90 ns. At the crossing of ss devices at
+0 C with VDD at 1.08 V and VDD18 at 1.89 V (doc/crossings.rst), the reference
+current reversed after about 45 ns and the trip point could not be measured.
+The restore PMOS (0.3 um / 0.5 um) sees 0.81 V of gate drive there and had
+charged the bootstrap node back up by half a volt, so the rail switch opened
+and the rail sagged. A 5 um long restore device holds the rail through the
+whole 90 ns, and the trip error at that crossing is 0.05 %.
+
 6. Numerics and simulation time
 ===============================
 

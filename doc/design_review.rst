@@ -194,8 +194,10 @@ lists the repairs.
      - Decisions repeated at ff_hot with reltol 2e-3, default trtol and a
        0.1 ns step limit.
      - high
-     - Every macro bench runs with trtol = 1 and a 200 ps step limit; looser
-       settings read 8 to 24 of 64 bits wrong in an 8-cycle ff_hot deck.
+     - Every macro bench runs with trtol = 1 and reltol 1e-3, with a 200 ps
+       step limit or, in the hold benches, paced time points over the cycles
+       and none over the stopped clock. Looser settings read 8 to 24 of 64 bits
+       wrong in an 8-cycle ff_hot deck (design notes 6.1).
      - checkerboard at ff_hot; one tighter run of each macro bench
    * - F4
      - habit_sense_column used VRD without the port.

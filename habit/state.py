@@ -68,6 +68,7 @@ class Bench:
     reference: str
     outputs:   list
     code:      int = MIDDLE_CODE
+    decoder:   bool = True
 
 
 def checkerboard_outputs():
@@ -82,7 +83,7 @@ def checkerboard_levels():
 # happen counts as an error. Cells start opposite to the first value written,
 # so a write that does not happen shows.
 BENCHES = {
-    "column":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12),
+    "column":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12, decoder=False),
     "sense_trip": Bench("", grid(lambda row, column: ZERO), ONE, [0] * 16),
     "access":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12),
     "hold_cell":  Bench("", grid(lambda row, column: {(0, 0): ZERO, (0, 1): ONE}.get((row, column), ONE)),
@@ -285,7 +286,8 @@ def deck_lines(name):
         lines += ["", "* control logic in reset"]
         lines += control_hints(bench.prefix)
     lines += ["", "* idle levels of the decoder, the row and write drivers and the sense timing"]
-    lines += decoder_hints(bench.prefix)
+    if bench.decoder:
+        lines += decoder_hints(bench.prefix)
     lines += row_hints(bench.prefix, bench.code)
     lines += write_hints(bench.prefix)
     lines += sense_hints(bench.prefix)

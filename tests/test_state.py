@@ -92,3 +92,8 @@ def test_wrong_array_shape_fails(levels):
 def test_wrong_outputs_fail(bits):
     with pytest.raises(StateError):
         state.output_lines("", bits)
+
+
+def test_column_bench_has_no_decoder_hints():
+    assert "xdec." not in state.deck_lines("column")
+    assert "v(xdec.xrow0.rowb)=0" in state.deck_lines("access")
