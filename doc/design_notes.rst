@@ -544,10 +544,19 @@ source tried here kicked its bias line at the start of a read (5.3). SR is
 short of its final level by at most a tenth of the smallest signal (ff_hot,
 11.1 mV against 113 mV).
 
-Over 40 mismatch samples at ss_hot (signoff sim of the column bench, extracted
-array), no read was wrong; the worst margin of each sample had a mean of
-4.31 uA and a standard deviation of 0.18 uA (23 standard deviations), and the
-worst sense signal 118 mV and 6.1 mV (19 standard deviations).
+Over 40 mismatch samples at each mismatch corner (``signoff sim`` of the
+column bench, extracted array) no read was wrong. The worst margin of each
+sample and its worst sense signal are summarised below. The ss_hot run was
+made before the restore device of the sense rail was lengthened (5.3), the
+other two on the tree of commit da5c8e3.
+
+=======  ======================  =====================
+Corner   Worst margin (uA)       Worst sense (mV)
+=======  ======================  =====================
+ss_hot   4.31 +- 0.18 (23 sd)    118 +- 6.1 (19 sd)
+ss_cold  5.92 +- 0.30 (19.7 sd)  158 +- 9.7 (16.3 sd)
+ff_hot   5.00 +- 0.27 (18.7 sd)  106 +- 7.1 (14.9 sd)
+=======  ======================  =====================
 
 5.3 Failures met on the way
 ---------------------------
@@ -611,12 +620,33 @@ outputs 90 % of VDD apart. An 8-cycle deck of the whole macro at ff_hot
 with reltol 2e-3 and the default trtol, but 8 of 64 bits wrong with
 trapezoidal integration and 24 with reltol 5e-3, so the macro's reads are not
 safe under loose numerics. With trtol = 1 the integrator put 7 to 9 time points
-through each regeneration; with trtol = 1 and reltol 1e-3 it put 12. Every
+through each regeneration; with trtol = 1 and reltol 1e-3 it put 12 in that
+deck and 11 in the whole 64-cycle pattern run at ff_hot (regen_points). Every
 whole-macro bench therefore runs with trtol = 1, reltol 1e-3 and a 200 ps step
-limit, and the pattern bench prints the fewest time points it found through a
-regeneration of column 0 (regen_points). The slice benches use the same
-tolerances; the column bench gave the same figures within 1 mV of sense signal
-with a 10 ps step limit (ff_hot).
+limit (the hold benches with paced time points instead, 6.6), and the pattern
+bench prints the fewest time points it found through a regeneration of column
+0. The slice benches use the same tolerances.
+
+Each bench below was run once more with reltol 1e-4 and a 20 ps step limit
+(``signoff sim`` on a copy with only those two settings changed, tree of
+commit da5c8e3). The figures agree as listed, at 1.7 to 3.5 times the CPU
+time.
+
+==========  =======  ==============================  ===========  ===========
+Bench       Corner   Figure                          reltol 1e-3  reltol 1e-4
+==========  =======  ==============================  ===========  ===========
+column      tt       worst margin (uA)               5.550        5.554
+column      tt       smallest sense signal (mV)      125.6        125.5
+column      tt       SR short of its level (mV)      8.0          7.7
+sense_trip  tt       trip error (%)                  0.115        0.115
+access      ss_hot   read access (ns)                3.472        3.469
+soa         ff_hot   devices over rating, idle/read  0 / 0        0 / 0
+hold_cell   ff_hot   every figure                    within 0.6 mV and 0.01 uA (6.6)
+==========  =======  ==============================  ===========  ===========
+
+The whole-macro benches pattern, disturb, power and hold take 25 to 45 CPU
+minutes each at reltol 1e-3. A tighter run of the pattern bench at ff_hot is
+recorded in 6.7; disturb, power and hold were not run at a tighter setting.
 
 6.2 Operating point
 -------------------
