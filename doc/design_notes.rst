@@ -173,7 +173,8 @@ node.
 
 With the resistive front ends and the eighth-scale reference node, the
 disturb bench reads all 512 bits right at tt and at ff_hot (extracted array,
-0.2 ns step limit), and read access is 3.47 ns at ss_hot.
+0.2 ns step limit, reltol 2e-3 and then 1e-3 on the tree of commit 9c77561),
+and read access is 3.47 ns at ss_hot.
 
 1.15 Decisions repeated at ff_hot
 ---------------------------------
@@ -674,6 +675,14 @@ point then converges directly, and sense_trip takes 51 s with the same
 figures. The whole-macro benches also needed gmin stepping, about 515
 iterations and 50 s at ff_hot, until the control logic got hints for its reset
 state (latches and flags cleared, both phases low).
+
+The regulator hints of the whole macro (every node of the loop, the divider
+taps and VPP itself) then sent the column bench at ss_cold back into gmin
+stepping, 857 iterations of the operating point against 202, which made each
+of its 40 mismatch samples 1.7 CPU-minutes long. The slices now get only the
+regulator's main levels and the trim decode, and give the same figures to the
+last digit printed (column at ss_cold and ff_hot, access at ss_hot, sense_trip
+at tt).
 
 6.4 Storage states rejected inside the macro
 --------------------------------------------

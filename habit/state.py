@@ -203,15 +203,25 @@ def decoder_hints(prefix, address=0):
 
 
 def regulator_hints(prefix, code):
-    """VPP regulator settled at its code: FB at VREF, each tap on the divider."""
+    """VPP regulator settled at its code: FB at VREF, trim decode static.
+
+    The whole macro converges directly with every node of the loop hinted, and
+    the slices (no prefix) with only the main levels: at ss_cold the full set
+    sent the column bench's operating point into gmin stepping (857 against
+    202 iterations).
+    """
     base = f"{prefix}xvpp."
     stage = f"{base}xstage."
     vpp = vpp_level(code)
-    words = [f"v(vpp)={vpp:.2f}", f"v({stage}xch.1)={vpp:.2f}",
-             f"v({base}fb)={{vref}}", f"v({base}biasp)={{vdd18-0.97}}", f"v({base}xota.tail)={{vref+0.65}}",
-             f"v({base}xota.diode)={{vref}}", f"v({base}drive)={{vref}}", f"v({base}xota.lag)={{vref}}",
-             f"v({base}xota.xcz.1)={{vref}}", f"v({stage}gate)={{vdd18-0.6}}"]
-    words += [f"v({stage}tap{tap})={{vref*{vpp / vpp_level(tap):.4f}}}" for tap in range(8)]
+    if prefix:
+        words = [f"v(vpp)={vpp:.2f}", f"v({stage}xch.1)={vpp:.2f}",
+                 f"v({base}fb)={{vref}}", f"v({base}biasp)={{vdd18-0.97}}", f"v({base}xota.tail)={{vref+0.65}}",
+                 f"v({base}xota.diode)={{vref}}", f"v({base}drive)={{vref}}", f"v({base}xota.lag)={{vref}}",
+                 f"v({base}xota.xcz.1)={{vref}}", f"v({stage}gate)={{vdd18-0.6}}"]
+        words += [f"v({stage}tap{tap})={{vref*{vpp / vpp_level(tap):.4f}}}" for tap in range(8)]
+    else:
+        words = [f"v({base}fb)={{vref}}", f"v({base}biasp)={{vdd18-0.95}}", f"v({base}xota.tail)={{vref+0.6}}",
+                 f"v({base}xota.diode)=0.6", f"v({stage}gate)={{vdd18-0.6}}"]
     for bit in range(3):
         value = (code >> bit) & 1
         words += [f"v({stage}t{bit})={level(value)}", f"v({stage}t{bit}b)={level(1 - value)}"]

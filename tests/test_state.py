@@ -97,3 +97,9 @@ def test_wrong_outputs_fail(bits):
 def test_column_bench_has_no_decoder_hints():
     assert "xdec." not in state.deck_lines("column")
     assert "v(xdec.xrow0.rowb)=0" in state.deck_lines("access")
+
+
+def test_slices_get_only_the_main_regulator_levels():
+    text = state.deck_lines("column")
+    assert "v(vpp)=" not in text and "xstage.tap" not in text
+    assert "v(xvpp.fb)={vref}" in text
