@@ -716,3 +716,14 @@ after each such point to a tenth of the spacing, so the steps there stay under
 0.4 of the spacing. Without pacing, hold_cell at ff_hot wrote its zero 8.6 mV
 low and read the sense signal 0.7 mV high; with it, every figure is within
 0.6 mV and 0.01 uA of a run at reltol = 1e-4 with 20 ps pacing.
+
+6.7 Pattern bench at a tighter setting
+--------------------------------------
+
+The pattern bench at ff_hot was run once with reltol 1e-4 in place of 1e-3
+(``signoff sim`` on a copy of the tree of commit da5c8e3 with that one setting
+changed). It read 0 of 512 bits wrong, as the bench does at 1e-3 in run A of
+the README, put at least 30 time points through each regeneration against 11,
+and gave a VPP droop during writes of 30.62 mV against 30.67 mV. It took
+123 minutes on a machine shared with other runs, about twice the time of the
+run at 1e-3 beside it.

@@ -9,11 +9,20 @@ The write word line idles at a trimmable boosted level VPP and writes at VBB
 (-0.3 V), and the VPP trim balances the leakage of ones against that of zeros.
 One access reads or writes a whole row per 10 ns clock cycle.
 
+Each column is read by a clamped current sense amplifier. The clamp holds the
+read bitline near VRD, a resistive load from a switched VDD18 rail turns the
+cell current into a sense voltage, and a static preamplifier and a StrongARM
+latch compare it with a reference node. The reference node is an eighth-scale
+image of a data column, fed by a reference column whose cells are four data
+cells wide, so the trip point is half a one at every corner and age (design
+notes, section 5).
+
 The macro is built in hand-written SPICE on the kit's devices, with the control
 logic written in SystemVerilog and mapped by Yosys to the kit's standard cells.
-This release is the first cut in schematic transistors. The drawn array, the
-Python model, the trim procedure, the logic's own bench and flow, and the
-datasheet are not built yet (section 6).
+The array and its reference column are drawn (layout/habit_array.py) and every
+bench that contains the array simulates its extracted netlist. The Python
+model, the trim procedure, the logic's own bench and flow, and the datasheet
+are not built yet (section 8).
 
 ## 1. Block diagram
 
@@ -44,102 +53,169 @@ The blocks and the signals between them are shown below.
                                                +-------------------------+
 ```
 
+
 ## 2. Results
 
 The table gives each row of the specification, and the project's own rows,
 with the worst figure of the run that made it. Every figure comes from ngspice
-on the schematic (transistors, with estimated wire loads); none comes from a
-model or an extracted layout yet. The runs are these.
+on transistors: the periphery is simulated from its schematic (with estimated
+wire loads), and the array from its extracted layout (capacitance only) in
+every bench that contains it. No figure comes from a model yet. The runs are
+these.
 
 | Run | Command | Commit |
 |---|---|---|
-| A | `bash .ci/run` on a fresh clone, which runs `make test` and so `signoff run signoff/habit.toml` | df3b670 |
-| B | `python3 -m habit.corner pattern CORNER`, inside run A | df3b670 |
+| A | `bash .ci/run` on a fresh clone with an empty HOME, which runs `make test` and so `signoff run` on signoff/habit.toml and signoff/habit_array.toml | 9c77561 |
 
-Run B stands in for the checkerboard row at the corners other than typical,
-which signoff cannot run for this design (`signoff/pending` says why).
+The rows and their worst figures in run A are listed below.
 
-| Row | Limit | Worst figure | Where | Run | Status |
+| Row | Limit | Worst figure | Where | Array | Status |
 |---|---|---|---|---|---|
-| function_tt | at most 0 bits | 0 | tt | A | met |
-| checkerboard | at most 0 bits | 415 | ff_hot; 0 at tt, ss_hot, ss_cold, fs_hot | A, B | missed at ff_hot |
-| read_access | at most 4.0 ns | 3.55 | ss_hot | A | met |
-| retention_trimmed | at most 0 bits | 0 | ff_hot, middle code 4 | A | met at the middle code; the trim procedure is not built |
-| retention_mismatch | at most 0 values | 1 | ff_hot, sample 29 of 40 | A | missed |
-| retention_untrimmed | printed only | none | ff_hot | | not built |
-| column_mismatch | at most 0 reads | 1 | ss_hot and ff_hot, sample 12 of 40; 0 at ss_cold | A | missed |
-| vpp_step_min | at least 32 mV | 38.9 | ss_hot | A | met |
-| vpp_step_max | at most 48 mV | 40.4 | ff_hot | A | met |
-| vpp_code_error | at most 45 mV | 9.6 | ss_cold | A | met |
-| vpp_phase_margin | at least 45 deg | 60.3 | ss_cold | A | met |
-| vpp_startup | at most 20 us | 1.83 | ss_hot | A | met |
-| power | at most 1.0 mW | 0.88 | tt | A | met |
+| function_tt | at most 0 bits | 0 | tt | extracted | met |
+| checkerboard | at most 0 bits | 0 | every corner | extracted | met |
+| read_access | at most 4.0 ns | 3.47 | ss_hot | extracted | met |
+| retention_trimmed | at most 0 bits | 0 | ff_hot, middle code 4 | extracted | met at the middle code; the trim procedure is not built |
+| retention_mismatch | at most 0 values | 0 of 80 | ff_hot, 40 samples | extracted | met |
+| retention_untrimmed | printed only | none | ff_hot | | not built (needs the model) |
+| column_mismatch | at most 0 reads | 0 of 480 | ss_cold, ss_hot, ff_hot, 40 samples each | extracted | met |
+| vpp_step_min | at least 32 mV | 38.9 | ss_hot | none | met |
+| vpp_step_max | at most 48 mV | 40.4 | ff_hot | none | met |
+| vpp_code_error | at most 45 mV | 10.6 | ss_cold | none | met |
+| vpp_phase_margin | at least 45 deg | 60.1 | ss_cold | none | met |
+| vpp_startup | at most 20 us | 2.15 | ss_cold | none | met |
+| power | at most 1.0 mW | 0.762 | tt | extracted | met |
 | model_agreement, trimmed_yield | | none | | | not built |
 | logic_bench, logic_reset | | none | | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | | none | | | not built |
-| disturb (project) | at most 0 bits | 144 | ff_hot; 9 at tt | A | missed |
-| sense_trip (project) | at most 10 % | 3.06 | ss_hot | A | met |
-| rwl_droop (project) | at most 10 mV | 8.09 | ss_cold | A | met |
-| soa_idle (project) | at most 0 devices | 0 | ff_hot, code 7 | A | met |
-| soa_read (project) | at most 0 devices | 0 | ff_hot, code 7 | A | met |
+| disturb (project) | at most 0 bits | 0 | tt and ff_hot | extracted | met |
+| sense_trip (project) | at most 10 % | 0.44 | ff_hot | extracted | met |
+| rwl_droop (project) | at most 10 mV | 4.2 | tt | extracted | met |
+| vpp_peak (project) | at most 1.6 V | 1.489 | ff_hot, 1 us and 100 us ramps | none | met |
+| soa_idle (project) | at most 0 devices | 0 | ff_hot, code 7 | extracted | met |
+| soa_read (project) | at most 0 devices | 0 | ff_hot, code 7 | extracted | met |
 
-The column bench margin is 3.8 uA at ss_hot and fs_hot and 5.6 uA at tt. The
-soa bench also prints 51 devices over their card rating while a write is held,
-which the specification's 1.62 V across the write PMOS accounts for. The
-misses and their causes are in the design notes, sections 1.13 to 1.15.
+The array column says whether the bench contains the array, which is then
+always its extracted netlist (each run folder's cells.spice holds the
+subcircuit that Magic extracted). The drawn array alone passes DRC, LVS and
+its three read-current rows in run A (signoff/habit_array.toml). The planted
+faults are caught: a reference front end on a stray net moves the sense trip
+point by 10.3 to 11.1 % at the five corners, and a storage capacitor left
+unconnected in the layout script fails LVS. Of the 0.762 mW of power, 0.296 mW
+comes from VDD and 0.450 mW from VDD18, which feeds the regulator, the clamp
+replica, the preamplifier bias and the sense rail.
 
-## 3. Getting started
+Run A also gives the column bench at the five corners without mismatch (the
+worst of its four cases): the margin is 5.55 uA at tt, 4.39 at ss_hot, 6.06 at
+ss_cold, 5.11 at ff_hot and 4.51 at fs_hot, and the smallest sense signal is
+108 to 162 mV. The pattern bench prints 10 to 12 time points through each
+StrongARM decision and a VPP droop during writes of 27 to 37 mV.
+
+Commit 7a928fa, made after run A, changes only the operating-point hints of
+the slice benches. The column bench at ss_cold and ff_hot, access at ss_hot
+and sense_trip at tt were run again on it and print the same figures.
+
+## 3. Margins under mismatch
+
+The column bench reads one row of four cases (a one among zeros, a zero among
+ones, solid ones and solid zeros) and prints the margin of each in uA, against
+an eighth of the reference clamp current, and the signal at the latch inputs
+in mV. The table gives the mean and standard deviation of each sample's worst
+margin and worst sense signal over the 40 mismatch samples of run A.
+
+| Bench | Corner | Wrong | Worst margin, mean and sd | Worst sense signal, mean and sd |
+|---|---|---|---|---|
+| column | ss_cold | 0 of 160 reads | 5.92 uA, 0.30 uA (19.7 sd) | 158 mV, 9.7 mV (16.3 sd) |
+| column | ss_hot | 0 of 160 reads | 4.26 uA, 0.22 uA (19.0 sd) | 116 mV, 7.1 mV (16.3 sd) |
+| column | ff_hot | 0 of 160 reads | 5.00 uA, 0.27 uA (18.7 sd) | 106 mV, 7.1 mV (14.9 sd) |
+| hold_cell | ff_hot | 0 of 80 values | 5.13 uA, 0.29 uA (17.5 sd) | 109 mV, 7.0 mV (15.7 sd) |
+
+The smallest single margin is 3.69 uA (column, ss_hot).
+
+## 4. Getting started
 
 Two commands do the whole set-up on a fresh machine. `make demo` builds the
-control-logic netlist and the bench inputs, and runs the checkerboard through
-the whole macro at the typical corner. `make test` runs the unit tests, then
-`signoff run signoff/habit.toml`, the project's sign-off, and beside it the
-checkerboard at the four other corners in plain ngspice (`make corners`).
+control-logic netlist, the bench inputs and the array layout, and runs the
+checkerboard through the whole macro at the typical corner. `make test` runs
+the unit tests, then `signoff run` on signoff/habit.toml (the macro) and on
+signoff/habit_array.toml (the drawn array alone: DRC, LVS and its read
+currents), and prints signoff/pending. `make layout` redraws the array and its
+picture, and `make crossings` runs each block's shortest bench at the corner
+crossings outside CI (doc/crossings.rst).
 
-The project needs these tools on the machine:
+The project needs these tools on the machine.
 
 | Tool | Use |
 |---|---|
-| `signoff` | the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | Yosys | maps rtl/habit_ctrl.sv to the kit's standard cells |
+| KLayout | draws the array (layout/habit_array.py) and its picture |
+| Magic, netgen | extraction and LVS of the array, called by `signoff` |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 | `make venv` installs numpy, scipy, pytest and matplotlib into `.venv` |
 
-While the sign-off lists open items, its verdict is SIGNOFF OPEN, which is not
+While the sign-off lists open items its verdict is SIGNOFF OPEN, which is not
 a sign-off. Every open item stands in `signoff/pending` with its reason, and
 `make pending` prints the list.
 
-## 4. Benches
+## 5. Benches and CPU time
 
 Each bench is a plain ngspice deck in `benches/`, run at one corner by
 `make BENCH CORNER=tt` (for example `make column CORNER=ss_cold`), which calls
-`signoff sim signoff/habit.toml BENCH --corner CORNER`. The CPU time of one run
-of each bench at tt was measured on this machine while other runs shared it,
-so it is an upper estimate.
+`signoff sim signoff/habit.toml BENCH --corner CORNER`. The table gives the
+run time of each bench in run A, as an upper estimate of its CPU time. Every
+run is single-threaded, and the time of one run is the time from its deck to
+its log in the run folder, while up to eleven runs shared eight cores.
 
-| Bench | Corner | Runs in `make test` | CPU time of one run |
+| Bench | Runs in `make test` | Time of the runs | Longest run |
 |---|---|---|---|
-| pattern | tt | 1, and 4 corner runs (run B) | 20.5 min |
-| hold | ff_hot | 1 | 32 min |
-| power | tt | 1 | 11 min |
-| disturb | tt | 2 (tt, ff_hot) | 19.7 min |
-| column | ss_hot | 123 (40 samples at three corners, and five nominal) | 0.8 min |
-| hold_cell | ff_hot | 40 | 1.9 min |
-| access | ss_hot | 1 | 1 min |
-| sense_trip | tt | 5 | 1 min |
-| vpp | tt | 5 | 1.8 min |
-| loop | tt | 5 | 0.4 min |
-| vpp_start | tt | 5 | 0.6 min |
-| soa | ff_hot | 1 | 3 min |
-| decoder, rowdrv, wdrv | tt | 0 (design benches) | 0.8 to 1.2 min |
-| ctrl | tt | 0 (design bench) | 4.1 min |
+| pattern | 5 | 316 min | 66 min (ss_cold) |
+| column | 125 (40 samples at three corners, and five nominal) | 141 min | 2.5 min |
+| disturb | 2 (tt, ff_hot) | 86 min | 43 min |
+| hold_cell | 40 | 77 min | 2.3 min |
+| hold | 1 | 41 min | 41 min |
+| vpp | 5 | 37 min | 12.6 min (ss_cold) |
+| power | 1 | 24 min | 24 min |
+| sense_trip | 5, and 5 for the planted fault | 15 min | 3.4 min |
+| loop | 5 | 8 min | 3.1 min |
+| vpp_start | 5 | 7 min | 1.5 min |
+| soa | 1 | 2.4 min | 2.4 min |
+| access | 1 | 1.0 min | 1.0 min |
+| array (habit_array.toml) | 3 | under 1 min | |
+| decoder, rowdrv, wdrv, ctrl | 0 (design benches) | | 1 to 4 min each |
 
-Run A used 359 CPU minutes in 55 minutes of wall time on 8 cores. Its wall
-time is set by the single whole-macro runs of 20 to 40 minutes, and by
-signoff starting power and disturb only after the mismatch samples.
+The run times add up to 755 minutes. `/usr/bin/time` measured 616 CPU
+minutes for the whole of run A, in 2 hours 2 minutes of wall time on 8 cores
+that other runs shared for most of it. That is three times the aim of 200
+CPU minutes, and several runs are longer than 15 minutes, so a machine with 2
+cores would need more than five hours. The whole-macro benches dominate: each
+simulates 32 to 64 cycles of the full macro at reltol 1e-3 and trtol = 1, the
+setting that resolves the StrongARM decision (design notes, section 6.1), and
+the five pattern runs alone take about 40 % of the time. The hold benches no
+longer step through the stopped clock, and the operating points no longer
+need gmin stepping at most corners (design notes, sections 6.2, 6.3 and
+6.6), but a large cut needs shorter whole-macro benches, which are not built.
 
-## 5. Pins
+## 6. Layout
+
+The array is drawn by layout/habit_array.py, a klayout.db script that places
+the kit's PCells, and `make layout` writes build/habit_array.gds and the
+picture doc/habit_array.png. The areas below are those of the drawn layout.
+
+| Item | Size | Area |
+|---|---|---|
+| data cell | 3.28 x 5.42 um | 17.78 um2 |
+| reference cell (four data cells wide) | 7.28 x 5.42 um | 39.46 um2 |
+| cell grid, 16 rows of 16 data cells and a reference cell | 66.32 x 86.72 um | 5751 um2 |
+| drawn extent, with a dummy column at each edge | 68.72 x 86.72 um | 5959 um2 |
+
+The cell width is set by the storage node's TopMetal1 plate and its spacing.
+The array passes the kit's DRC with no violation and matches its schematic in
+LVS (912 devices) in run A.
+
+![array layout](doc/habit_array.png)
+
+## 7. Pins
 
 The pins of habit_macro are listed below, in the order of its subcircuit.
 
@@ -160,22 +236,36 @@ The pins of habit_macro are listed below, in the order of its subcircuit.
 | VDD18 | supply | 1.71 to 1.89 V | regulator and clamp-replica rail |
 | VSS | supply | 0 V | ground |
 
-## 6. Open items
+
+## 8. Open items
 
 The open rows and the parts not built yet are in `signoff/pending`, which CI
-prints. They are, in short: retention after trim (no trim procedure yet),
-the model and its agreement and yield rows, the logic bench, reset test and
-OpenROAD flow, the drawn array, the datasheet and the four planted faults,
-and the rows that the first cut still misses at some corner.
+prints. They are the model and its agreement and yield rows, the trim
+procedure, the logic bench, reset test and OpenROAD flow, the datasheet, and
+the two planted faults that need them. Beside them, run A misses these aims
+of the second cut.
 
-## 7. Repository
+| Aim | Figure in run A |
+|---|---|
+| CPU time of a clean-clone CI run, at most 200 CPU minutes | 616 CPU minutes (section 5) |
+| no single run over 15 minutes | pattern, disturb, hold, power and one vpp run are longer |
+| each column case reaches the latch with five times the first cut's signal | 2.0 to 4.6 times (design notes, section 5.2) |
+
+The reference sense node settles to within a tenth of the smallest signal at
+the five corners, but only to about a seventh at one of the corner crossings
+(doc/crossings.rst).
+
+## 9. Repository
+
+The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE file per block; habit_vpp and habit_macro are the parents |
 | rtl/ | habit_ctrl.sv and its Yosys script |
+| layout/ | habit_array.py, the array layout script |
 | benches/ | ngspice decks, one per bench |
-| habit/ | Python package: the netlist generator, the bench inputs, the overstress count |
-| tests/ | unit tests, with inputs in tests/cases/ |
-| signoff/ | habit.toml, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| habit/ | Python package: the gate netlist writer, bench inputs and states, the overstress count, the netlist reader |
+| tests/ | unit tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | habit.toml, habit_array.toml, crossings.toml, the locked limits and the pending list |
+| doc/ | design review, design notes, corner crossings, the layout picture |
