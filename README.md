@@ -111,8 +111,11 @@ ss_cold, 5.11 at ff_hot and 4.51 at fs_hot, and the smallest sense signal is
 StrongARM decision and a VPP droop during writes of 27 to 37 mV.
 
 Commit 7a928fa, made after run A, changes only the operating-point hints of
-the slice benches. The column bench at ss_cold and ff_hot, access at ss_hot
-and sense_trip at tt were run again on it and print the same figures.
+the slice benches. On it, the column and sense_trip benches at the five
+corners, six column samples at ss_hot, access at ss_hot and hold_cell at
+ff_hot were run again (`signoff sim`); the figures that run A also has agree
+to the last digit or two printed, and a column run at ss_cold takes 30 s
+against 125 s in run A.
 
 ## 3. Margins under mismatch
 
