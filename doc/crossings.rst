@@ -76,6 +76,7 @@ made after that change.
 
 The reference sense node settles more slowly than a data node where slow
 resistors meet fast devices. At ff_hot_slow_passives it is 17.5 mV short of
-its level at SAE against a smallest sense signal of 122 mV, about a seventh,
-where the locked corners keep it within a tenth (design notes, section 5.2).
-The reads there are still right with 4.7 uA of margin.
+its level at SAE against a smallest sense signal of 122 mV, about a seventh.
+At the locked corners it is within a tenth, except at ff_hot with 10.5 %
+(design notes, section 5.2). The reads at the crossing are still right with
+4.7 uA of margin.

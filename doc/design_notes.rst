@@ -541,9 +541,12 @@ I_b + I_cell across one resistor, so the signal of a margin dI is at most the
 load's headroom (about 1 V) times dI/(I_b + I_cell), about 150 mV; five times
 the first cut at fs_hot would need 300 mV for a zero among ones. A current
 source for I_b from VDD18 would lift that bound, but every switched current
-source tried here kicked its bias line at the start of a read (5.3). SR is
-short of its final level by at most a tenth of the smallest signal (ff_hot,
-11.1 mV against 113 mV).
+source tried here kicked its bias line at the start of a read (5.3). In the
+table, SR is short of its final level by at most a tenth of the smallest
+signal (ff_hot, 11.1 mV against 113 mV). With the longer restore device of
+the sense rail (5.3) the clean-clone run of the README gives 11.9 mV against
+112.9 mV at ff_hot, 10.5 %, just over the aim of a tenth; the other four
+corners stay within it.
 
 Over 40 mismatch samples at each mismatch corner (``signoff sim`` of the
 column bench, extracted array) no read was wrong. The worst margin of each

@@ -253,10 +253,7 @@ of the second cut.
 | CPU time of a clean-clone CI run, at most 200 CPU minutes | 616 CPU minutes (section 5) |
 | no single run over 15 minutes | pattern, disturb, hold, power and one vpp run are longer |
 | each column case reaches the latch with five times the first cut's signal | 2.0 to 4.6 times (design notes, section 5.2) |
-
-The reference sense node settles to within a tenth of the smallest signal at
-the five corners, but only to about a seventh at one of the corner crossings
-(doc/crossings.rst).
+| the reference node within a tenth of the smallest signal when SAE rises | within a tenth at tt, ss_hot, ss_cold and fs_hot; 11.9 mV against 112.9 mV (10.5 %) at ff_hot, and about a seventh at one corner crossing (doc/crossings.rst) |
 
 ## 9. Repository
 
