@@ -665,6 +665,13 @@ regulator's main levels, and the operating point converges in 34 to 43
 iterations at tt, ss_hot and ss_cold. At ff_hot and fs_hot it still needs
 gmin stepping; the cause was not found.
 
+The vpp and loop benches have no bench state. In the clean-clone run of the
+README, signoff notes that their operating points converged only by
+ngspice's transient fallback. The vpp bench takes its idle levels from those
+operating points and its write figures from transients that start at them,
+and both benches meet their rows. The node that stops the plain operating
+point was not looked for.
+
 6.3 Operating points of the slice and macro benches
 ---------------------------------------------------
 
