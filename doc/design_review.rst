@@ -217,8 +217,9 @@ lists the repairs.
      - high
      - Holds run with no step limit and paced time points, and the operating
        points start from generated hints. The numerics of F3 and the benches
-       added since cost more than that saves: the clean-clone run took 616
-       CPU-minutes, and the aim of 200 is not met (README, sections 5 and 8).
+       added since cost more than that saves: the clean-clone run took 477
+       CPU-minutes on an idle machine, and the aim of 200 is not met
+       (README, sections 5 and 8).
      - clean-clone run (run A of the README)
    * - F7
      - VPP followed the rail to 1.79 to 1.88 V at power-up.

@@ -66,6 +66,7 @@ these.
 | Run | Command | Commit |
 |---|---|---|
 | A | `bash .ci/run` on a fresh clone with an empty HOME, which runs `make test` and so `signoff run` on signoff/habit.toml and signoff/habit_array.toml | 9c77561 |
+| B | the same on commit 89b0604, on a machine with no other runs; it exits 0 with the same verdicts, and gives the CPU table of section 5 | 89b0604 |
 
 The rows and their worst figures in run A are listed below.
 
@@ -166,38 +167,38 @@ a sign-off. Every open item stands in `signoff/pending` with its reason, and
 Each bench is a plain ngspice deck in `benches/`, run at one corner by
 `make BENCH CORNER=tt` (for example `make column CORNER=ss_cold`), which calls
 `signoff sim signoff/habit.toml BENCH --corner CORNER`. The table gives the
-run time of each bench in run A, as an upper estimate of its CPU time. Every
-run is single-threaded, and the time of one run is the time from its deck to
-its log in the run folder, while up to eleven runs shared eight cores.
+time of each bench in run B, on 8 cores with no other runs. Every run is
+single-threaded, and the time of one run is the time from its deck to its log
+in the run folder.
 
 | Bench | Runs in `make test` | Time of the runs | Longest run |
 |---|---|---|---|
-| pattern | 5 | 316 min | 66 min (ss_cold) |
-| column | 125 (40 samples at three corners, and five nominal) | 141 min | 2.5 min |
-| disturb | 2 (tt, ff_hot) | 86 min | 43 min |
-| hold_cell | 40 | 77 min | 2.3 min |
-| hold | 1 | 41 min | 41 min |
-| vpp | 5 | 37 min | 12.6 min (ss_cold) |
-| power | 1 | 24 min | 24 min |
-| sense_trip | 5, and 5 for the planted fault | 15 min | 3.4 min |
-| loop | 5 | 8 min | 3.1 min |
-| vpp_start | 5 | 7 min | 1.5 min |
-| soa | 1 | 2.4 min | 2.4 min |
-| access | 1 | 1.0 min | 1.0 min |
+| pattern | 5 | 174 min | 36 min (ff_hot) |
+| column | 125 (40 samples at three corners, and five nominal) | 99 min | 1.4 min |
+| disturb | 2 (tt, ff_hot) | 66 min | 34 min |
+| hold_cell | 40 | 61 min | 2.3 min |
+| hold | 1 | 21 min | 21 min |
+| vpp | 5 | 17 min | 6.4 min (ss_cold) |
+| power | 1 | 17 min | 17 min |
+| sense_trip | 5, and 5 for the planted fault | 12 min | 2.0 min |
+| loop | 5 | 3.5 min | 1.3 min |
+| vpp_start | 5 | 3.4 min | 0.8 min |
+| soa | 1 | 1.5 min | 1.5 min |
+| access | 1 | 0.6 min | 0.6 min |
 | array (habit_array.toml) | 3 | under 1 min | |
 | decoder, rowdrv, wdrv, ctrl | 0 (design benches) | | 1 to 4 min each |
 
-The run times add up to 755 minutes. `/usr/bin/time` measured 616 CPU
-minutes for the whole of run A, in 2 hours 2 minutes of wall time on 8 cores
-that other runs shared for most of it. That is three times the aim of 200
-CPU minutes, and several runs are longer than 15 minutes, so a machine with 2
-cores would need more than five hours. The whole-macro benches dominate: each
-simulates 32 to 64 cycles of the full macro at reltol 1e-3 and trtol = 1, the
-setting that resolves the StrongARM decision (design notes, section 6.1), and
-the five pattern runs alone take about 40 % of the time. The hold benches no
-longer step through the stopped clock, and the operating points no longer
-need gmin stepping at most corners (design notes, sections 6.2, 6.3 and
-6.6), but a large cut needs shorter whole-macro benches, which are not built.
+`/usr/bin/time` measured 477 CPU minutes for the whole of run B, in 1 hour
+24 minutes of wall time (run A, on a shared machine, took 616 CPU minutes in
+2 hours 2 minutes). That is more than twice the aim of 200 CPU minutes, and
+several runs are longer than 15 minutes, so a machine with 2 cores would need
+about four hours. The whole-macro benches dominate: each simulates 32 to 64
+cycles of the full macro at reltol 1e-3 and trtol = 1, the setting that
+resolves the StrongARM decision (design notes, section 6.1), and the five
+pattern runs alone take over a third of the time. The hold benches no longer
+step through the stopped clock, and the operating points no longer need gmin
+stepping at most corners (design notes, sections 6.2, 6.3 and 6.6), but a
+large cut needs shorter whole-macro benches, which are not built.
 
 ## 6. Layout
 
@@ -245,12 +246,12 @@ The pins of habit_macro are listed below, in the order of its subcircuit.
 The open rows and the parts not built yet are in `signoff/pending`, which CI
 prints. They are the model and its agreement and yield rows, the trim
 procedure, the logic bench, reset test and OpenROAD flow, the datasheet, and
-the two planted faults that need them. Beside them, run A misses these aims
+the two planted faults that need them. Beside them, runs A and B miss these aims
 of the second cut.
 
 | Aim | Figure in run A |
 |---|---|
-| CPU time of a clean-clone CI run, at most 200 CPU minutes | 616 CPU minutes (section 5) |
+| CPU time of a clean-clone CI run, at most 200 CPU minutes | 477 CPU minutes in run B (section 5) |
 | no single run over 15 minutes | pattern, disturb, hold, power and one vpp run are longer |
 | each column case reaches the latch with five times the first cut's signal | 2.0 to 4.6 times (design notes, section 5.2) |
 | the reference node within a tenth of the smallest signal when SAE rises | within a tenth at tt, ss_hot, ss_cold and fs_hot; 11.9 mV against 112.9 mV (10.5 %) at ff_hot, and about a seventh at one corner crossing (doc/crossings.rst) |
