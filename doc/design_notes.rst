@@ -690,9 +690,10 @@ The regulator hints of the whole macro (every node of the loop, the divider
 taps and VPP itself) then sent the column bench at ss_cold back into gmin
 stepping, 857 iterations of the operating point against 202, which made each
 of its 40 mismatch samples 1.7 CPU-minutes long. The slices now get only the
-regulator's main levels and the trim decode, and give the same figures to the
-last digit printed (column at ss_cold and ff_hot, access at ss_hot, sense_trip
-at tt).
+regulator's main levels and the trim decode. The column bench at the five
+corners gives the same margins and sense signals to the last digit printed,
+access at ss_hot the same read access, and sense_trip a trip error within
+0.0001 of a percentage point.
 
 6.4 Storage states rejected inside the macro
 --------------------------------------------
