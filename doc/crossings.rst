@@ -73,8 +73,7 @@ for 90 ns, and at ss_cold_rail_high the reference current reversed after about
 sees 0.81 V of gate drive there and recharged the gate within the read. The
 restore device is now 5 um long (design notes, section 5.3). The sense_trip,
 access, column and wdrv runs of Q were made after that change; the first ctrl
-run may have started just before it, which the control logic's figures do
-not depend on.
+run (ss_cold_rail_high) may have started just before it.
 
 The reference sense node settles more slowly than a data node where slow
 resistors meet fast devices. At ff_hot_slow_passives it is 17.5 mV short of
