@@ -4,8 +4,9 @@ HABIT checkerboard held for 20 us with the clock stopped
 * ==============================================================================
 * Cycles 0 to 15 write a checkerboard. The clock then stays low for 20 us, with
 * the write drivers released and every bitline parked at VRD, and cycles 16 to
-* 31 read every row. The trim code is the middle code 4 until the trim
-* procedure picks one.
+* 31 read every row. The retention bench (habit.retention hold) runs this deck
+* at the trim code that the trim procedure picks on the model of the corner,
+* with the stored state written for that code.
 
 .include cells/habit_vpp.spice
 .include cells/habit_macro.spice
@@ -33,10 +34,10 @@ RVBB  vbbs  vbb  2
 VREFS vrefs 0  {vref}
 RVREF vrefs vref 1k
 
-* trim code 4 until the trim procedure picks one
-VT0   trim0 0  0
-VT1   trim1 0  0
-VT2   trim2 0  {vdd}
+.param trim_code = 4
+VT0   trim0 0  {vdd*(trim_code - 2*floor(trim_code/2))}
+VT1   trim1 0  {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+VT2   trim2 0  {vdd*floor(trim_code/4)}
 
 * ------------------------------------------------------------------------------
 * Macro

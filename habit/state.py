@@ -5,7 +5,7 @@
 import argparse
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from habit import cells
@@ -276,11 +276,15 @@ def thermal_hints(prefix):
     return nodesets([f"v({path}.dt)=0" for path in paths])
 
 
-def deck_lines(name):
+def deck_lines(name, code=None):
     try:
         bench = BENCHES[name]
     except KeyError:
         raise StateError(f"no state for bench {name}") from None
+    if code is not None:
+        if code not in range(8):
+            raise StateError(f"no trim code {code}")
+        bench = replace(bench, code=code)
     lines = [
         "* " + "=" * 78,
         f"* {name}_state.inc  initial state of the {name} bench",
