@@ -15,7 +15,7 @@ export TMPDIR ?= /tmp
 BENCHES := pattern access column hold_cell hold vpp loop vpp_start power soa \
            disturb sense_trip decoder rowdrv wdrv ctrl
 
-.PHONY: all build venv test demo signoff pending clean layout crossings $(BENCHES)
+.PHONY: all build venv test demo signoff pending clean layout crossings flow $(BENCHES)
 
 all: build
 
@@ -71,6 +71,10 @@ $(BENCHES): build
 
 demo: build
 	signoff sim $(CONFIG) pattern --corner tt
+
+# The flow times its own slow and fast corners, so it runs at tt alone.
+flow: build
+	signoff sim $(CONFIG) flow --corner tt
 
 # ------------------------------------------------------------------------------
 # Crossings, outside CI (make -j4 crossings runs four at a time)
