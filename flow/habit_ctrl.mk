@@ -38,6 +38,8 @@ export MAKE_TRACKS           = $(HABIT_FLOW)/tracks.tcl
 # The hand-placed clock gates and the DEN delay line are kept out of resizing
 # and buffer removal, because they must reach the layout as written.
 export PRE_FLOORPLAN_TCL     = $(HABIT_FLOW)/preserve.tcl
+export PRE_PDN_TCL           = $(HABIT_FLOW)/pdn_before.tcl
+export POST_PDN_TCL          = $(HABIT_FLOW)/preserve.tcl
 
 # ------------------------------------------------------------------------------
 # Clock tree and routing

@@ -60,6 +60,8 @@ def place_and_route():
          f"WORK_HOME={ORFS}", "finish"], WORK / "flow.log")
 
 
+# Open supply pins count as violations too, because the router's own check
+# does not see them.
 def route_violations():
     metrics = json.loads((LOGS / "5_2_route.json").read_text())
     try:
@@ -83,7 +85,8 @@ def corner_timing(corner):
         raise FlowError(f"OpenSTA reported an error at the {corner} corner")
     setup = figure(text, r"^worst slack max (\S+)$", f"{corner} setup slack")
     hold  = figure(text, r"^worst slack min (\S+)$", f"{corner} hold slack")
-    return setup, hold
+    supplies = int(figure(text, r"^open supply pins (\d+)$", f"{corner} supply pins"))
+    return setup, hold, supplies
 
 
 # ------------------------------------------------------------------------------
@@ -177,8 +180,8 @@ def main():
     SIM.mkdir(parents=True, exist_ok=True)
 
     place_and_route()
-    violations = route_violations()
     timing = {corner: corner_timing(corner) for corner in CORNERS}
+    violations = route_violations() + timing["slow"][2]
 
     icarus_models()
     names = icarus_netlist()
@@ -191,14 +194,15 @@ def main():
         selects[corner] = false_selects(corner)
 
     for corner in CORNERS:
-        setup, hold = timing[corner]
+        setup, hold, _ = timing[corner]
         wrong, missed, phase_delay, den_hold = selects[corner]
         print(f"{corner}: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns, "
               f"{wrong} false selects, {missed} missed phases, "
               f"CLK to WPH {phase_delay:.3f} ns, DEN hold {den_hold:.3f} ns")
     print(f"route_violations = {violations}")
-    print(f"setup_slack_ns = {min(setup for setup, _ in timing.values()):.4f}")
-    print(f"hold_slack_ns = {min(hold for _, hold in timing.values()):.4f}")
+    print(f"open supply pins: {timing['slow'][2]}")
+    print(f"setup_slack_ns = {min(result[0] for result in timing.values()):.4f}")
+    print(f"hold_slack_ns = {min(result[1] for result in timing.values()):.4f}")
     print(f"false_selects = {sum(result[0] for result in selects.values())}")
     print(f"missed_phases = {sum(result[1] for result in selects.values())}")
 

@@ -30,6 +30,18 @@ report_checks -path_delay max -group_path_count 3 -fields {slew cap input_pins} 
 report_checks -path_delay min -group_path_count 3 -fields {slew cap input_pins} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
+# supply pins left open
+set open_supplies 0
+foreach inst [[ord::get_db_block] getInsts] {
+  foreach iterm [$inst getITerms] {
+    if {[$iterm getSigType] in {POWER GROUND} && [$iterm getNet] eq "NULL"} {
+      puts "open supply pin [$inst getName]/[[$iterm getMTerm] getName]"
+      incr open_supplies
+    }
+  }
+}
+puts "open supply pins $open_supplies"
+
 write_sdf -include_typ -divider / -digits 4 $::env(HABIT_SDF)
 
 report_worst_slack -max -digits 4
