@@ -127,8 +127,9 @@ the design as built.
      - high
      - A, CE and WE are held in latches that are transparent while CLK is low,
        so the address is decoded before RPH or WPH rises.
-     - ctrl bench (glitches and AL movement while CLK is high); pattern bench.
-       The check of the routed netlist waits for the OpenROAD flow.
+     - ctrl bench (glitches and AL movement while CLK is high); pattern bench;
+       flow bench (routed netlist with SDF in Icarus at slow and fast, and
+       OpenSTA output checks of AL against the rising and falling RPH and WPH).
    * - C3
      - The column bench reads only a one among zeros, which has no sneak
        current and no word-line droop.

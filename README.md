@@ -20,8 +20,10 @@ notes, section 5).
 The macro is built in hand-written SPICE on the kit's devices, with the control
 logic written in SystemVerilog and mapped by Yosys to the kit's standard cells.
 The array and its reference column are drawn (layout/habit_array.py) and every
-bench that contains the array simulates its extracted netlist. The Python
-model, the trim procedure, the logic's own bench and flow, and the datasheet
+bench that contains the array simulates its extracted netlist. The control
+logic is placed and routed by the kit's stock OpenROAD flow (flow/), and its
+routed netlist is simulated in Icarus with the delays of the routed layout.
+The Python model, the trim procedure, the logic's own bench and the datasheet
 are not built yet (section 8).
 
 ## 1. Block diagram
@@ -87,13 +89,17 @@ The rows and their worst figures in run A are listed below.
 | power | at most 1.0 mW | 0.762 | tt | extracted | met |
 | model_agreement, trimmed_yield | | none | | | not built |
 | logic_bench, logic_reset | | none | | | not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | | none | | | not built |
+| flow_violations | at most 0 violations | 0 | flow run | routed | met |
+| flow_setup_slack | at least 0 ns | 0.6077 | flow run, slow Liberty corner | routed | met |
+| flow_hold_slack | at least 0 ns | 0.1117 | flow run, fast Liberty corner | routed | met |
 | disturb (project) | at most 0 bits | 0 | tt and ff_hot | extracted | met |
 | sense_trip (project) | at most 10 % | 0.44 | ff_hot | extracted | met |
 | rwl_droop (project) | at most 10 mV | 4.2 | tt | extracted | met |
 | vpp_peak (project) | at most 1.6 V | 1.489 | ff_hot, 1 us and 100 us ramps | none | met |
 | soa_idle (project) | at most 0 devices | 0 | ff_hot, code 7 | extracted | met |
 | soa_read (project) | at most 0 devices | 0 | ff_hot, code 7 | extracted | met |
+| flow_false_selects (project) | at most 0 events | 0 | flow run, slow and fast | routed | met |
+| flow_missed_phases (project) | at most 0 cycles | 0 | flow run, slow and fast | routed | met |
 
 The array column says whether the bench contains the array, which is then
 always its extracted netlist (each run folder's cells.spice holds the
@@ -104,6 +110,21 @@ point by 10.3 to 11.1 % at the five corners, and a storage capacitor left
 unconnected in the layout script fails LVS. Of the 0.762 mW of power, 0.296 mW
 comes from VDD and 0.450 mW from VDD18, which feeds the regulator, the clamp
 replica, the preamplifier bias and the sense rail.
+
+The five flow rows are not from runs A and B but from `make flow` on commit
+76b8a94, which runs `signoff sim signoff/habit.toml flow --corner tt`. They are
+the only figures that do not come from ngspice. The control logic is placed
+and routed by the stock flow, and OpenSTA times the routed netlist with the
+parasitics that OpenRCX extracted, at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5 % derate, one corner at a time. The
+worst setup slack is the release of DEN before the next rising edge at the slow
+corner, and the worst hold slack is the latched read enable against the falling
+clock at its gate at the fast corner. Icarus then simulates the routed netlist
+with the SDF of each corner through writes to rows 3 and 4, reads after
+writes, and a stopped clock. The delays come out as 0.48 ns (slow) and 0.22 ns
+(fast) from CLK to WPH, and DEN holds 3.6 ns and 1.5 ns after CLK falls. The
+run took 143 s of user and 17 s of system CPU time (107 s of wall time, two
+threads).
 
 Run A also gives the column bench at the five corners without mismatch (the
 worst of its four cases): the margin is 5.55 uA at tt, 4.39 at ss_hot, 6.06 at
@@ -153,6 +174,8 @@ The project needs these tools on the machine.
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | Yosys | maps rtl/habit_ctrl.sv to the kit's standard cells |
+| OpenROAD flow scripts | place and route of the control logic (`$FLOW_HOME`), with OpenSTA for slack and SDF |
+| Icarus Verilog | simulates the routed control logic with the kit's cell models and SDF |
 | KLayout | draws the array (layout/habit_array.py) and its picture |
 | Magic, netgen | extraction and LVS of the array, called by `signoff` |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
@@ -245,7 +268,7 @@ The pins of habit_macro are listed below, in the order of its subcircuit.
 
 The open rows and the parts not built yet are in `signoff/pending`, which CI
 prints. They are the model and its agreement and yield rows, the trim
-procedure, the logic bench, reset test and OpenROAD flow, the datasheet, and
+procedure, the logic bench and reset test, the datasheet, and
 the two planted faults that need them. Beside them, runs A and B miss these aims
 of the second cut.
 
@@ -264,6 +287,7 @@ The repository is laid out as follows.
 |---|---|
 | cells/ | one SPICE file per block; habit_vpp and habit_macro are the parents |
 | rtl/ | habit_ctrl.sv and its Yosys script |
+| flow/ | OpenROAD flow settings, constraints, timing script and the routed false-select testbench |
 | layout/ | habit_array.py, the array layout script |
 | benches/ | ngspice decks, one per bench |
 | habit/ | Python package: the gate netlist writer, bench inputs and states, the overstress count, the netlist reader |
