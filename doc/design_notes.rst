@@ -345,6 +345,35 @@ An and2_1 gave about 0.6 ns delay and 0.7 ns transition at ss_hot into the
 sense and decoder load. A nand2_1 and inv_4 pair gives 0.24 ns clock to RPH at
 ss_hot.
 
+3.4 Kit cell models under -gspecify
+-----------------------------------
+
+Icarus rejects the conditional edge paths of the kit's flip-flop and latch
+models when specify delays are on, so the whole standard-cell file does not
+compile. The logic bench copies only the cells that the RTL places (nand2_1,
+inv_4, dlygate4sd3_1), which have plain paths.
+
+3.5 Hold delays not annotated
+-----------------------------
+
+$sdf_annotate found neither a wildcard instance nor a path through the
+generate block (g_hold[0].stage), and still let the run go on with zero delay.
+The testbench now annotates each stage through its own scope handle, and the
+DEN hold check (1 to 4 ns after WPH) fails whenever the delays are missing.
+
+3.6 Unknown outputs that were known
+-----------------------------------
+
+Icarus 13 gave $isunknown = 1 for a known vector, which showed as an unknown
+output at 1 ns. The bench and the model find unknown bits by reduction XOR.
+
+3.7 Phase rules sampled on the clock edges
+------------------------------------------
+
+Rules sampled every 50 ps landed on the clock edges and caught RPH still high
+in the same time step as the falling clock, 3,889 times. They are now judged
+1 ps after each change, once the zero-delay cells have settled.
+
 4. VPP regulator
 ================
 

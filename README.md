@@ -21,8 +21,8 @@ The macro is built in hand-written SPICE on the kit's devices, with the control
 logic written in SystemVerilog and mapped by Yosys to the kit's standard cells.
 The array and its reference column are drawn (layout/habit_array.py) and every
 bench that contains the array simulates its extracted netlist. The Python
-model, the trim procedure, the logic's own bench and flow, and the datasheet
-are not built yet (section 8).
+model, the trim procedure, the logic's flow and the datasheet are not built
+yet (section 8).
 
 ## 1. Block diagram
 
@@ -86,7 +86,7 @@ The rows and their worst figures in run A are listed below.
 | vpp_startup | at most 20 us | 2.15 | ss_cold | none | met |
 | power | at most 1.0 mW | 0.762 | tt | extracted | met |
 | model_agreement, trimmed_yield | | none | | | not built |
-| logic_bench, logic_reset | | none | | | not built |
+| logic_bench, logic_reset | at most 0 checks, at most 0 outputs | 0, 0 | tt, RTL in Icarus (section 5.1) | none | met in `make logic` on commit 81405a0, outside run A |
 | flow_violations, flow_setup_slack, flow_hold_slack | | none | | | not built |
 | disturb (project) | at most 0 bits | 0 | tt and ff_hot | extracted | met |
 | sense_trip (project) | at most 10 % | 0.44 | ff_hot | extracted | met |
@@ -155,6 +155,7 @@ The project needs these tools on the machine.
 | Yosys | maps rtl/habit_ctrl.sv to the kit's standard cells |
 | KLayout | draws the array (layout/habit_array.py) and its picture |
 | Magic, netgen | extraction and LVS of the array, called by `signoff` |
+| Icarus Verilog 13 | the logic bench and reset test (verif/) |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 | `make venv` installs numpy, scipy, pytest and matplotlib into `.venv` |
 
@@ -187,6 +188,7 @@ in the run folder.
 | access | 1 | 0.6 min | 0.6 min |
 | array (habit_array.toml) | 3 | under 1 min | |
 | decoder, rowdrv, wdrv, ctrl | 0 (design benches) | | 1 to 4 min each |
+| logic (Icarus) | 1, and 1 for the planted fault; not in runs A and B | 1.7 CPU seconds | |
 
 `/usr/bin/time` measured 477 CPU minutes for the whole of run B, in 1 hour
 24 minutes of wall time (run A, on a shared machine, took 616 CPU minutes in
@@ -199,6 +201,42 @@ pattern runs alone take over a third of the time. The hold benches no longer
 step through the stopped clock, and the operating points no longer need gmin
 stepping at most corners (design notes, sections 6.2, 6.3 and 6.6), but a
 large cut needs shorter whole-macro benches, which are not built.
+
+### 5.1 Logic bench
+
+The logic bench (`make logic`) runs rtl/habit_ctrl.sv in Icarus inside a
+behavioural model of the macro (verif/habit_macro_model.sv). The model stores
+DQ in row AL when WPH closes with DEN still high, returns the row on Q when
+RPH falls and holds Q until the next read. Neither the cells nor Q are reset,
+so Q keeps the last read through a reset. The hand-placed gates are the kit's
+Verilog models. They run at zero delay except the five hold cells, which get
+the kit's typical Liberty delay (verif/habit_ctrl_hold.sdf), so the bench
+checks the order of events and the DEN hold but not the race of AL against
+the falling phases. That race is the ctrl bench's.
+
+The testbench drives about 4,300 cycles at 100 MHz from a fixed seed. Directed
+sequences come first: a write inside the power-up reset, every row and its
+inverse, back-to-back writes to rows 3 and 4, reads straight after writes, CE
+low, a reset between accesses and one during a write, and the clock stopped
+low after a write. Random traffic with an occasional reset follows. The
+checks that add up to logic.failures are listed below.
+
+| Check | Rule |
+|---|---|
+| scoreboard | Q at the end of every cycle equals the last row read, wherever that row is known |
+| access | RPH, WPH and DEN 1 ns after each edge match the command, AL matches the address and DQ the data (both 0 in reset) |
+| phase rules | never RPH and WPH together, AL still while either is high, DEN high through every WPH, DEN never during RPH nor rising without WPH, no phase while CLK is low, no unknown output out of reset |
+| DEN hold | DEN falls 1 to 4 ns after WPH (1.80 ns with the typical delays), and stays low with the clock stopped |
+| coverage | at least 1,000 reads compared and 100 holds measured |
+
+The reset test (verif/habit_reset_tb.sv) holds RST_N low with every input
+unknown, then with the clock running on unknown and on random inputs, and
+releases it with the clock and CE low. It counts the unknown bits of AL, RPH,
+WPH, DEN, DQ and Q at 42 points as logic.unknown_after_reset. On commit
+81405a0 both figures are 0, with 2,039 reads compared, in 1.7 CPU seconds
+for the whole `signoff sim` run. The planted fault tests/faults/latch_open_high.patch
+opens the address and command latches while CLK is high, and the same bench
+then counts 9,985 failures.
 
 ## 6. Layout
 
@@ -245,8 +283,8 @@ The pins of habit_macro are listed below, in the order of its subcircuit.
 
 The open rows and the parts not built yet are in `signoff/pending`, which CI
 prints. They are the model and its agreement and yield rows, the trim
-procedure, the logic bench, reset test and OpenROAD flow, the datasheet, and
-the two planted faults that need them. Beside them, runs A and B miss these aims
+procedure, the OpenROAD flow, the datasheet, and the planted circuit fault
+that needs the model. Beside them, runs A and B miss these aims
 of the second cut.
 
 | Aim | Figure in run A |
@@ -264,6 +302,7 @@ The repository is laid out as follows.
 |---|---|
 | cells/ | one SPICE file per block; habit_vpp and habit_macro are the parents |
 | rtl/ | habit_ctrl.sv and its Yosys script |
+| verif/ | the macro model, the logic testbench, the reset test and the script that runs them in Icarus |
 | layout/ | habit_array.py, the array layout script |
 | benches/ | ngspice decks, one per bench |
 | habit/ | Python package: the gate netlist writer, bench inputs and states, the overstress count, the netlist reader |
