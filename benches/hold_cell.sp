@@ -17,7 +17,6 @@ HABIT one cell of each data value after a 20 us hold
 .param tread      = {thold + 12n}
 .param pace       = 200p
 .csparam vsup     = {vdd}
-.csparam tstart   = {tread}
 
 * ------------------------------------------------------------------------------
 * Supplies and bench levels
@@ -120,20 +119,25 @@ RPR   pacer 0  1meg
 * and the sense signal is SD - SR, both at the SAE edge and signed so that a
 * right decision is positive.
 
+* The stop time is set here, where numbers keep their full precision. A
+* control-block substitution keeps six digits, which after a hold of
+* milliseconds ends the run before the read. The held levels and the outputs
+* are taken at the RPH edges for the same reason.
+
+.tran 1n {tread + 6n} 0 {tread + 6n}
+
 .control
 set num_threads=1
 let vhalf = 0.5*vsup
-let tdone = tstart + 4.9e-9
-let tstop = tstart + 6e-9
-save v(q0) v(q1) v(xsen.sae) v(xsen.sr) v(xsen.xs0.sd) v(xsen.xs1.sd) i(vm0) i(vm1) i(vmr)
+save v(q0) v(q1) v(rph) v(xsen.sae) v(xsen.sr) v(xsen.xs0.sd) v(xsen.xs1.sd) i(vm0) i(vm1) i(vmr)
 + v(xarr.xr0_xc0_sn) v(xarr.xr0_xc1_sn) v(xarr.xr0_xcr_sn)
-tran 1n $&tstop 0 $&tstop
+run
 
 meas tran sn_one_written  find v(xarr.xr0_xc0_sn) at=10e-9
 meas tran sn_zero_written find v(xarr.xr0_xc1_sn) at=10e-9
-meas tran sn_one_held     find v(xarr.xr0_xc0_sn) at=$&tstart
-meas tran sn_zero_held    find v(xarr.xr0_xc1_sn) at=$&tstart
-meas tran sn_ref_held     find v(xarr.xr0_xcr_sn) at=$&tstart
+meas tran sn_one_held     find v(xarr.xr0_xc0_sn) when v(rph)=$&vhalf rise=1
+meas tran sn_zero_held    find v(xarr.xr0_xc1_sn) when v(rph)=$&vhalf rise=1
+meas tran sn_ref_held     find v(xarr.xr0_xcr_sn) when v(rph)=$&vhalf rise=1
 
 meas tran tsae   when v(xsen.sae)=$&vhalf rise=1
 meas tran ione   find i(vm0) at=tsae
@@ -142,8 +146,8 @@ meas tran iref   find i(vmr) at=tsae
 meas tran sr     find v(xsen.sr) at=tsae
 meas tran sdone  find v(xsen.xs0.sd) at=tsae
 meas tran sdzero find v(xsen.xs1.sd) at=tsae
-meas tran q0_end find v(q0) at=$&tdone
-meas tran q1_end find v(q1) at=$&tdone
+meas tran q0_end find v(q0) when v(rph)=$&vhalf fall=1
+meas tran q1_end find v(q1) when v(rph)=$&vhalf fall=1
 
 let trip           = iref/8
 let one_margin_ua  = (ione - trip)*1e6

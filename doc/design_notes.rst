@@ -767,3 +767,77 @@ the README, put at least 30 time points through each regeneration against 11,
 and gave a VPP droop during writes of 30.62 mV against 30.67 mV. It took
 123 minutes on a machine shared with other runs, about twice the time of the
 run at 1e-3 beside it.
+
+7. Model, trim and retention
+============================
+
+7.1 Model
+---------
+
+The model in habit/model.py integrates the storage-node balance
+C_SN(V) dV/dt = -(I_other(V) + k I_channel(V)) for a one, a zero and the
+reference cell, each from its written level. I_channel is the write device's
+current into its bitline, and k = exp(dVp/S) carries the write device's
+threshold draw dVp over its subthreshold swing S. I_other holds the rest
+(storage-gate leakage into the read lines and the junctions). A cell reads as
+a one while its read current, taken after the RWL coupling step and shifted by
+the storage device's threshold draw, exceeds an eighth of its row's reference
+current plus its column's sense offset. During a hold every bitline stands at
+the opposite data level and the reference bitline at VDD, the case that
+continuous writes to other rows leave (case C1 of the design review).
+
+Every parameter comes from short decks that the retention benches run at
+their own corner through the run's header and netlist (habit/characterise.py,
+about 25 s):
+
+* the regulator with its row drivers, one operating point per code, for VPP
+  and for the idle word-line level that the cells see,
+* one data cell and one reference cell taken from the extracted array (all
+  devices and wire capacitors on their storage nodes), swept in DC at every
+  code and at bitline levels 0, VRD and VDD, with C_SN from a 1 MHz AC point,
+* a transient for the written levels at every code and the RWL coupling step,
+* with the kit's mismatch sections, 64 storage devices, 64 write devices and
+  32 four-finger reference devices (threshold spread at a fixed current, and
+  the write device's swing from their median), and the sense amplifier with
+  its sixteen columns ramped through the trip point against one reference
+  current.
+
+The sense offset spread comes from the sixteen columns of one drawn sense
+amplifier, so the reference front end's own offset, common to all columns,
+is not in it. The latch decision is not simulated there: the offset is that
+of the preamplifier crossing.
+
+7.2 Both data values gain from a higher code at ff_hot
+------------------------------------------------------
+
+At ff_hot the nominal model gives a zero 3.3 us at code 0 and 1041 us at
+code 7, and a one over 300 us at every code. A higher word-line level holds
+off the write device of a zero (its source is the bitline at VDD) and of a
+one (its source is the storage node) alike, so the trim does not balance two
+slopes of opposite sign at this corner, and the procedure picks code 7, the
+top of the range. The soa rows already hold code 7. The one is limited by the
+storage-gate leakage, which does not depend on the code.
+
+7.3 Failures met on the way
+---------------------------
+
+* Leakage of the data cell came out as the sum of both cells, with a storage
+  capacitance of 41 fF. The sweep source feeds the data cell and, through a
+  zero-volt source, the reference cell. The data cell's current is now the
+  difference, giving 9.4 fF at 0 V and 12.5 fF at a one.
+* A written one sits above VDD (1.36 V at ff_hot), because the word line's
+  return to VPP couples it up. The sweeps stopped at VDD, so the decay started
+  off the grid. They now run to VDD + 0.2 V.
+* The cells were first swept with their gate at the regulator's VPP. They
+  see the row driver's idle word line, which is now taken from the regulator
+  deck, so that a row driver that does not reach VPP shows in the model. The
+  planted fault word_line_at_vdd does exactly that.
+* The written zero came out 0.378 V at tt against 0.332 V in hold_cell. The
+  zero passes the write device with a slow tail, and the characterisation's
+  word-line pulse was 2.85 ns long against about 4.4 ns in a write at
+  100 MHz. The pulse is now 4.35 ns.
+* At tt the model's retention is 62 ms, and hold_cell at that hold ended
+  before its read. The control block wrote the stop time and the measure
+  times with six digits, 18 ns short of the read. The stop time is now a
+  .tran card, where parameters keep their full precision, and the held levels
+  and outputs are taken at the RPH edges.
