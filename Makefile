@@ -15,7 +15,7 @@ export TMPDIR ?= /tmp
 BENCHES := pattern access column hold_cell hold vpp loop vpp_start power soa \
            disturb sense_trip decoder rowdrv wdrv ctrl logic
 
-.PHONY: all build venv test demo signoff pending clean layout crossings flow $(BENCHES)
+.PHONY: all build venv test demo signoff pending clean layout crossings flow plots $(BENCHES)
 
 all: build
 
@@ -91,6 +91,14 @@ build/crossings/%.log: build
 	@mkdir -p build/crossings
 	signoff sim signoff/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	    --out build/crossings/$* > $@.part 2>&1 && mv $@.part $@
+
+# ------------------------------------------------------------------------------
+# Datasheet plots (make plots RUN=folder of a hold bench run)
+# ------------------------------------------------------------------------------
+
+plots: | venv
+	@test -n "$(RUN)" || { echo "make plots needs RUN, the folder of a hold bench run"; exit 1; }
+	$(PYTHON) doc/plots.py $(RUN)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
