@@ -109,7 +109,8 @@ not reset, and Q keeps the last read through a reset.
 
 The diagram shows a write of 5555 (hex) to row 3 and a read of row 3 at
 100 MHz. One character is 0.5 ns. WWL3 moves between VPP and VBB and RWL3
-between VRD and ground.
+between VRD and ground. The edges are placed by the figures of sections 3.3
+and 4.3, not taken from a simulated waveform.
 
 ::
 
