@@ -139,7 +139,7 @@ meas tran sn_one_held     find v(xarr.xr0_xc0_sn) when v(rph)=$&vhalf rise=1
 meas tran sn_zero_held    find v(xarr.xr0_xc1_sn) when v(rph)=$&vhalf rise=1
 meas tran sn_ref_held     find v(xarr.xr0_xcr_sn) when v(rph)=$&vhalf rise=1
 
-meas tran tsae   when v(xsen.sae)=$&vhalf rise=1
+meas tran tsae   when v(xsen.sae)=$&vhalf rise=last
 meas tran ione   find i(vm0) at=tsae
 meas tran izero  find i(vm1) at=tsae
 meas tran iref   find i(vmr) at=tsae
