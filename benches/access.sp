@@ -109,7 +109,13 @@ CQ15  q15 0 10f
 set num_threads=1
 let vhalf = 0.5*vsup
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rwl0) v(vrd)
++ v(rph) v(xsen.sae) v(xsen.sr) v(xsen.xs0.sd) v(xsen.xs1.sd)
 tran 50p 7n
+
+* read waveform for the datasheet plot, left in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata read_waveform.dat v(rph) v(rwl0) v(xsen.sae) v(xsen.sr) v(xsen.xs0.sd) v(xsen.xs1.sd) v(q0) v(q1)
 
 meas tran vrd_idle find v(vrd) at=$&tstart
 let rwl_mid  = 0.5*vrd_idle

@@ -119,8 +119,9 @@ the design as built.
        hold_cell bench holds each WBL at the value opposite to its stored one
        for the whole 20 us, as continuous writes to other rows would.
      - hold_cell (retention_mismatch); hold with the clock stopped. The model
-       and the trim procedure must use the same opposite-bitline case; they
-       are not built yet.
+       holds every bitline at the opposite data level and the reference
+       bitline at VDD, and the trim procedure runs on it (design notes,
+       section 7.1).
    * - C2
      - A write to row 3 followed by a write to row 4. WPH rises before the new
        address is decoded and overwrites row 3.
@@ -146,7 +147,9 @@ the design as built.
      - medium
      - WBLR is driven by a copy of the data write driver with its input tied
        high and the same park switch at VRD.
-     - hold_cell; hold. The model is not built yet.
+     - hold_cell; hold. The model decays the reference cell with its
+       bitline at VDD, from the reference cell characterised in the extracted
+       array.
    * - C5
      - The vpp bench runs the regulator alone, and a code 40 mV low unloaded
        can be 70 mV low during writes.

@@ -136,11 +136,41 @@ def vpp_plot(run, vpp, corner, path):
 # Command line
 # ------------------------------------------------------------------------------
 
+def read_plot(path, out):
+    """RPH, RWL, SAE, the sense nodes of a one and a zero against the reference, and Q."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"cannot read waveform {path}: {error}") from None
+    if data.shape[1] != 9 or len(data) < 10:
+        raise PlotError(f"waveform {path} has {data.shape[1]} columns, {len(data)} rows")
+    time = data[:, 0] * 1e9
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], SIZE[1] * 1.4))
+    upper.plot(time, data[:, 1], label="RPH")
+    upper.plot(time, data[:, 2], label="RWL0")
+    upper.plot(time, data[:, 3], label="SAE")
+    upper.plot(time, data[:, 7], "--", label="Q0 (one)")
+    upper.plot(time, data[:, 8], ":", label="Q1 (zero)")
+    upper.set_ylabel("V")
+    upper.legend(fontsize=6, ncol=3, loc="upper left")
+    lower.plot(time, data[:, 4], label="SR (reference)")
+    lower.plot(time, data[:, 5], label="SD0 (one)")
+    lower.plot(time, data[:, 6], label="SD1 (zero)")
+    lower.set_xlabel("time (ns)")
+    lower.set_ylabel("V")
+    lower.legend(fontsize=6, loc="upper left")
+    upper.set_title("Read of row 0, access bench at ss_hot (extracted array)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/plots.py",
                                      description="Write the datasheet's retention and VPP plots.")
     parser.add_argument("run", help="run folder of the hold bench (command.log, characterisation.json)")
     parser.add_argument("-o", "--out", default=str(ROOT / "doc"), help="folder for the PNG files")
+    parser.add_argument("--read", help="read_waveform.dat of an access bench run")
     args = parser.parse_args(argv)
 
     run, out = Path(args.run), Path(args.out)
@@ -150,6 +180,8 @@ def main(argv=None):
         vpp, corner = characterisation(run)
         retention_plot(run, corner, out / f"retention_{corner}.png")
         vpp_plot(run, vpp, corner, out / f"vpp_{corner}.png")
+        if args.read:
+            read_plot(Path(args.read), out / "read_ss_hot.png")
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
