@@ -122,7 +122,8 @@ RPR   pacer 0  1meg
 * The stop time is set here, where numbers keep their full precision. A
 * control-block substitution keeps six digits, which after a hold of
 * milliseconds ends the run before the read. The held levels and the outputs
-* are taken at the RPH edges for the same reason.
+* are taken at the RPH edges, and the currents and sense nodes at the SAE
+* edge, for the same reason.
 
 .tran 1n {tread + 6n} 0 {tread + 6n}
 
@@ -140,12 +141,12 @@ meas tran sn_zero_held    find v(xarr.xr0_xc1_sn) when v(rph)=$&vhalf rise=1
 meas tran sn_ref_held     find v(xarr.xr0_xcr_sn) when v(rph)=$&vhalf rise=1
 
 meas tran tsae   when v(xsen.sae)=$&vhalf rise=last
-meas tran ione   find i(vm0) at=tsae
-meas tran izero  find i(vm1) at=tsae
-meas tran iref   find i(vmr) at=tsae
-meas tran sr     find v(xsen.sr) at=tsae
-meas tran sdone  find v(xsen.xs0.sd) at=tsae
-meas tran sdzero find v(xsen.xs1.sd) at=tsae
+meas tran ione   find i(vm0) when v(xsen.sae)=$&vhalf rise=last
+meas tran izero  find i(vm1) when v(xsen.sae)=$&vhalf rise=last
+meas tran iref   find i(vmr) when v(xsen.sae)=$&vhalf rise=last
+meas tran sr     find v(xsen.sr) when v(xsen.sae)=$&vhalf rise=last
+meas tran sdone  find v(xsen.xs0.sd) when v(xsen.sae)=$&vhalf rise=last
+meas tran sdzero find v(xsen.xs1.sd) when v(xsen.sae)=$&vhalf rise=last
 meas tran q0_end find v(q0) when v(rph)=$&vhalf fall=1
 meas tran q1_end find v(q1) when v(rph)=$&vhalf fall=1
 

@@ -840,4 +840,8 @@ storage-gate leakage, which does not depend on the code.
   before its read. The control block wrote the stop time and the measure
   times with six digits, 18 ns short of the read. The stop time is now a
   .tran card, where parameters keep their full precision, and the held levels
-  and outputs are taken at the RPH edges.
+  and outputs are taken at the RPH edges. A measure at a time held in a
+  vector (at=tsae) lost the same digits and read the clamp currents 4 ns
+  before the read, so the margins are now taken at the SAE edge itself. At
+  20 us and ff_hot the margin moves from 5.1021 uA to 5.1003 uA, and the
+  decisions and held levels do not change.

@@ -167,29 +167,38 @@ def spiceinit(directory):
     (directory / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_deck(directory, name, text):
-    """Run one deck and return its printed lines; any error fails the run."""
+def ngspice(directory, name, text, limit=SIMULATION_LIMIT):
+    """Run one deck in its folder and return what it printed; any error fails the run."""
     deck = directory / f"{name}.sp"
     deck.write_text(text)
     log = directory / f"{name}.log"
     environ = dict(os.environ, SPICE_USERINIT_DIR=str(directory))
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, env=environ,
-                                capture_output=True, text=True, timeout=SIMULATION_LIMIT)
+                                capture_output=True, text=True, timeout=limit)
     except subprocess.TimeoutExpired:
-        raise CharacterisationError(f"{name}: ngspice ran over {SIMULATION_LIMIT} s") from None
-    log.write_text(result.stdout + result.stderr)
+        raise CharacterisationError(f"{name}: ngspice ran over {limit} s") from None
     output = result.stdout + result.stderr
+    log.write_text(output)
     if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|"
                                            r"doAnalyses: .*too small|no such vector", output, re.M):
         raise CharacterisationError(f"{name}: ngspice failed, see {log}")
+    return result.stdout
+
+
+def printed(stdout, pattern, name):
+    """Numbers printed as NAME VALUE lines that match pattern; a garbled number fails."""
     values = {}
-    for match in re.finditer(r"^@(\S+)\s+(\S+)\s*$", result.stdout, re.M):
+    for match in re.finditer(pattern, stdout, re.M):
         try:
             values[match.group(1)] = float(match.group(2))
         except ValueError:
             raise CharacterisationError(f"{name}: garbled value {match.group(0)!r}") from None
     return values
+
+
+def run_deck(directory, name, text):
+    return printed(ngspice(directory, name, text), r"^@(\S+)\s+(\S+)\s*$", name)
 
 
 def read_table(path, columns):

@@ -11,7 +11,6 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -65,26 +64,9 @@ def bench_deck(deck, header_path, netlist_path, params=None, includes=None):
 
 
 def run_bench_deck(directory, name, text):
-    deck = directory / f"{name}.sp"
-    deck.write_text(text)
-    environ = dict(os.environ, SPICE_USERINIT_DIR=str(directory))
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, env=environ,
-                                capture_output=True, text=True, timeout=DECK_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran over {DECK_LIMIT} s") from None
-    output = result.stdout + result.stderr
-    (directory / f"{name}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|"
-                                           r"doAnalyses: .*too small", output, re.M):
-        raise BenchError(f"{name}: ngspice failed, see {directory / (name + '.log')}")
-    figures = {}
-    for match in re.finditer(r"^(\w+) = (\S+)\s*$", result.stdout, re.M):
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{name}: garbled figure {match.group(0)!r}") from None
-    return figures
+    """A whole bench deck, with the figures that it prints as NAME = VALUE."""
+    stdout = characterise.ngspice(directory, name, text, limit=DECK_LIMIT)
+    return characterise.printed(stdout, r"^(\w+) = (\S+)\s*$", name)
 
 
 # ------------------------------------------------------------------------------

@@ -237,3 +237,41 @@ def test_cell_taken_from_the_extracted_array(tmp_path):
     assert "X4" not in cell
     reference = library.split(".ends habit_char_cell")[1]
     assert "X6 RBL SN RWL VSS sg13_lv_nmos" in reference
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def test_failing_deck_raises(tmp_path):
+    deck = "failing deck\nV1 a 0 1\nR1 a 0 nosuchmodel_value\n.control\nop\necho @v $&v(a)\n.endc\n.end\n"
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.run_deck(tmp_path, "failing", deck)
+
+
+def test_deck_values_are_read(tmp_path):
+    deck = "divider\nV1 a 0 1.2\nR1 a b 1k\nR2 b 0 3k\n.control\nop\necho @b $&v(b)\n.endc\n.end\n"
+    assert characterise.run_deck(tmp_path, "divider", deck)["b"] == pytest.approx(0.9)
+
+
+def test_garbled_printed_value_fails():
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.printed("@b 0.9x\n", r"^@(\S+)\s+(\S+)\s*$", "deck")
+
+
+def test_bench_deck_replaces_parameters_and_includes(tmp_path):
+    from habit import retention
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title line\n.include cells/habit_vpp.spice\n.include build/state/x.inc\n"
+                    ".param thold      = 20u\n.param other = 1\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 85\n")
+    text = retention.bench_deck(deck, header, tmp_path / "cells.spice", params={"thold": "1.5e-03"},
+                                includes={"build/state/x.inc": tmp_path / "state.inc"})
+    lines = text.splitlines()
+    assert lines[0] == "title line"
+    assert ".temp 85" in lines
+    assert f".include {retention.ROOT / 'cells/habit_vpp.spice'}" in lines
+    assert f".include {tmp_path / 'state.inc'}" in lines
+    assert ".param thold      = 1.5e-03" in lines
+    assert ".param other = 1" in lines
