@@ -818,7 +818,24 @@ slopes of opposite sign at this corner, and the procedure picks code 7, the
 top of the range. The soa rows already hold code 7. The one is limited by the
 storage-gate leakage, which does not depend on the code.
 
-7.3 Failures met on the way
+7.3 Model against transistors at tt
+-----------------------------------
+
+At tt and code 4 the model gives the nominal cell 69.8 ms, limited by the
+zero; its one never falls below the trip point, because the reference cell
+decays with it. hold_cell, with the hold stepped from that figure, read both
+values right after 69.8 ms and 78.0 ms and read the zero wrong after
+87.2 ms, so the transistors hold 82.5 ms (geometric middle of the last
+bracket, 11.8 % wide), and the model is 15.4 % short. The clamp-current
+margin of the zero crosses zero between 69.8 ms (+0.49 uA) and 78.0 ms
+(-0.23 uA), closer to the model, so most of the difference is the decision
+itself: the latch still reads the zero right with the zero's current
+0.2 uA above an eighth of the reference. The model takes the preamplifier's
+crossing as the trip point and leaves the latch out (section 7.1). The run
+is the agreement bench on the tree of commit 83e85c4 (`signoff sim`, about
+3.5 CPU minutes).
+
+7.4 Failures met on the way
 ---------------------------
 
 * Leakage of the data cell came out as the sum of both cells, with a storage

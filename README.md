@@ -23,8 +23,11 @@ The array and its reference column are drawn (layout/habit_array.py) and every
 bench that contains the array simulates its extracted netlist. The control
 logic is placed and routed by the kit's stock OpenROAD flow (flow/), and its
 routed netlist is simulated in Icarus with the delays of the routed layout.
-The Python model, the trim procedure, the logic's own bench and the datasheet
-are described in sections 5 to 8.
+A Python model of the cell and sense path (habit/model.py) takes its
+parameters from short decks that the retention benches run at their own
+corner, and the production trim procedure (habit/trim.py) runs on it to pick
+the VPP code at which the extracted array is then held. The datasheet is
+doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -175,10 +178,9 @@ The project needs these tools on the machine.
 | ngspice 45 | every bench, with the kit's OSDI models |
 | Yosys | maps rtl/habit_ctrl.sv to the kit's standard cells |
 | OpenROAD flow scripts | place and route of the control logic (`$FLOW_HOME`), with OpenSTA for slack and SDF |
-| Icarus Verilog | simulates the routed control logic with the kit's cell models and SDF |
 | KLayout | draws the array (layout/habit_array.py) and its picture |
 | Magic, netgen | extraction and LVS of the array, called by `signoff` |
-| Icarus Verilog 13 | the logic bench and reset test (verif/) |
+| Icarus Verilog 13 | the logic bench and reset test (verif/), and the routed control logic with the kit's cell models and SDF |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 | `make venv` installs numpy, scipy, pytest and matplotlib into `.venv` |
 
@@ -261,6 +263,34 @@ for the whole `signoff sim` run. The planted fault tests/faults/latch_open_high.
 opens the address and command latches while CLK is high, and the same bench
 then counts 9,985 failures.
 
+### 5.2 Model, trim and retention benches
+
+The three retention benches are commands (`python -m habit.retention BENCH`)
+that characterise their own corner before anything else. Short decks run
+through the run's header and netlist: the regulator with its row drivers at
+every code, one data cell and one reference cell taken from the extracted
+array and swept in DC and AC, a transient for the written levels and the read
+coupling, and, with the kit's mismatch sections, device copies for the
+threshold spreads and the sense amplifier for its offsets (design notes,
+section 7.1). The model (habit/model.py) is built from these alone, so every
+model figure belongs to the corner and commit of its run. The benches are
+listed below.
+
+| Bench | Corner | Steps | Figures |
+|---|---|---|---|
+| hold | ff_hot | trim on the nominal model die, then the checkerboard held for 20 us in transistors (benches/hold.sp, extracted array) at the picked code | code, errors, retention_mid_us (model), model_retention_trimmed_us |
+| agreement | tt | the model's retention of the nominal cell at code 4, then hold_cell with its hold stepped by a factor 1.25 from that figure until a read fails, and bisected once | model_retention_us, transistor_retention_us, bracket_pct, retention_error_pct |
+| yield | ff_hot | 1000 model dies with seeds 1 to 1000, each trimmed by the procedure | dies_retaining_40us, dies_retaining_20us, worst_die_retention_us |
+
+retention_mid_us is the worst of the 256 cells of model die 1 at the middle
+code, and the bench says in its log that it is a model figure. The trim
+procedure (habit/trim.py) writes all ones and then all zeros at every code,
+doubles the hold from 1 us until a read fails, narrows it to 1 %, and picks
+the code whose worse data value holds longest. Its unit tests build dies whose
+best code is known, at each code from 0 to 7, with a flat optimum and with
+the worse value changing with the code, and model dies with a known optimum
+(tests/test_trim.py, tests/test_model.py).
+
 ## 6. Layout
 
 The array is drawn by layout/habit_array.py, a klayout.db script that places
@@ -329,7 +359,7 @@ The repository is laid out as follows.
 | verif/ | the macro model, the logic testbench, the reset test and the script that runs them in Icarus |
 | layout/ | habit_array.py, the array layout script |
 | benches/ | ngspice decks, one per bench |
-| habit/ | Python package: the gate netlist writer, bench inputs and states, the overstress count, the netlist reader |
+| habit/ | Python package: the gate netlist writer, bench inputs and states, the overstress count, the netlist reader, the characterisation decks, the cell model, the trim procedure and the retention benches |
 | tests/ | unit tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | habit.toml, habit_array.toml, crossings.toml, the locked limits and the pending list |
-| doc/ | design review, design notes, corner crossings, the layout picture |
+| doc/ | datasheet and its plots (doc/plots.py writes them), design review, design notes, corner crossings, the layout picture |
