@@ -67,12 +67,13 @@ CQ15  q15 0 10f
 * Numerics
 * ------------------------------------------------------------------------------
 * Every cell starts opposite to the first value written to it, and every
-* reference cell at zero (state include). trtol = 1 and reltol = 1e-3 put
-* 11 or more time points through each StrongARM regeneration at ff_hot,
-* the fastest corner (regen_points); looser truncation control stepped
-* across it there and latched wrong decisions.
+* reference cell at zero (state include). The read pacing source of the inputs
+* puts a time point every 60 ps over the SAE edge and the StrongARM decision of
+* every read, at least 10 through each regeneration at every corner
+* (regen_points). Elsewhere the truncation error at reltol = 1e-3 and the
+* 0.2 ns step limit set the step.
 
-.options klu reltol=1e-3 trtol=1
+.options klu reltol=1e-3
 
 * ------------------------------------------------------------------------------
 * Run and compare

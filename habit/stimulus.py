@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -13,6 +14,8 @@ SETTLE_NS = 1.0
 EDGE_NS   = 0.1
 RESET_NS  = 5.0
 PACE_NS   = 0.5
+READ_PACE_NS = 0.06
+READ_WINDOW_NS = (1.9, 4.3)
 ROWS      = 16
 COLUMNS   = 16
 
@@ -87,6 +90,11 @@ SEQUENCES = {
     "disturb": (disturb, None, 0.0),
     "hold":    (hold,    ROWS, HOLD_NS),
 }
+
+# Benches that take their reads with default truncation control and read
+# pacing. Power averages supply currents, which moved by 0.3 % without
+# trtol = 1, and hold keeps its held levels at trtol = 1.
+READ_PACED = ("pattern", "disturb")
 
 
 # ------------------------------------------------------------------------------
@@ -177,6 +185,24 @@ def pacing_points(edges, resume):
     return points
 
 
+def read_pacing_points(cycles, edges):
+    """Corners every READ_PACE_NS over the sense window of every read, alternating 0 and 1 mV.
+
+    The window runs from before the earliest SAE edge (2.1 ns at ff_hot) to
+    after the latest StrongARM decision (3.9 ns at ss_hot), so that each
+    regeneration is taken in steps of at most 0.4 of the pace at every corner.
+    """
+    start, end = READ_WINDOW_NS
+    count = math.ceil((end - start) / READ_PACE_NS - 1e-9)
+    points = []
+    for cycle, edge in zip(cycles, edges):
+        if cycle.enable and not cycle.write:
+            points += [(edge + start + index * READ_PACE_NS, index % 2) for index in range(count + 1)]
+    if not points:
+        raise StimulusError("a sequence without reads needs no read pacing")
+    return points
+
+
 def deck_lines(name, cycles, resume=None, stop_ns=0.0):
     """SPICE lines of the clock, reset and input sources of a sequence."""
     edges = edge_times(len(cycles), resume, stop_ns)
@@ -210,6 +236,16 @@ def deck_lines(name, cycles, resume=None, stop_ns=0.0):
             "* drives nothing of the macro.",
             f"VPACE pace 0 pwl({corners})",
             "RPACE pace 0 1meg",
+        ]
+    if name in READ_PACED:
+        corners = continued([f"{time:.10g}n {level}m" for time, level in read_pacing_points(cycles, edges)])
+        lines += [
+            "",
+            f"* Read pacing: corners {READ_PACE_NS * 1e3:g} ps apart from {READ_WINDOW_NS[0]:g} to {READ_WINDOW_NS[1]:g} ns after the",
+            "* edge of every read, over the SAE edge and the StrongARM decision at every",
+            "* corner. It drives nothing of the macro.",
+            f"VPACR pacr 0 pwl({corners})",
+            "RPACR pacr 0 1meg",
         ]
     return "\n".join(lines) + "\n"
 

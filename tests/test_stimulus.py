@@ -113,6 +113,37 @@ def test_pattern_has_no_pacing_source():
     assert "VPACE" not in stimulus.deck_lines("pattern", stimulus.pattern())
 
 
+def test_read_pacing_covers_reads_only():
+    cycles = stimulus.pattern()
+    edges = stimulus.edge_times(len(cycles))
+    times = [time for time, _ in stimulus.read_pacing_points(cycles, edges)]
+    start, end = stimulus.READ_WINDOW_NS
+    reads = [edge for cycle, edge in zip(cycles, edges) if not cycle.write]
+    assert len(reads) == 32
+    for edge in reads:
+        inside = [time for time in times if edge <= time < edge + stimulus.PERIOD_NS]
+        assert abs(inside[0] - (edge + start)) < 1e-9
+        assert edge + end - 1e-9 < inside[-1] < edge + end + stimulus.READ_PACE_NS
+        gaps = [later - earlier for earlier, later in zip(inside, inside[1:])]
+        assert max(gaps) < stimulus.READ_PACE_NS + 1e-9
+    for cycle, edge in zip(cycles, edges):
+        if cycle.write:
+            assert not [time for time in times if edge <= time < edge + stimulus.PERIOD_NS]
+
+
+def test_read_pacing_where_listed():
+    assert set(stimulus.READ_PACED) == {"pattern", "disturb"}
+    for name, (sequence, resume, stop_ns) in stimulus.SEQUENCES.items():
+        text = stimulus.deck_lines(name, sequence(), resume, stop_ns)
+        assert ("VPACR pacr 0 pwl(" in text) == (name in stimulus.READ_PACED), name
+
+
+def test_writes_alone_need_no_read_pacing():
+    cycles = [stimulus.Cycle(1, 1, row, 0) for row in range(4)]
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.read_pacing_points(cycles, stimulus.edge_times(len(cycles)))
+
+
 @pytest.mark.parametrize("name", sorted(stimulus.SEQUENCES))
 def test_every_source_has_rising_time_points(name):
     sequence, resume, stop_ns = stimulus.SEQUENCES[name]
