@@ -768,6 +768,37 @@ and gave a VPP droop during writes of 30.62 mV against 30.67 mV. It took
 123 minutes on a machine shared with other runs, about twice the time of the
 run at 1e-3 beside it.
 
+6.8 Read pacing in the pattern and disturb benches
+--------------------------------------------------
+
+With trtol = 1 the integrator tightened its step everywhere, although only
+the StrongARM decisions need it, and the pattern bench took about 30 CPU
+minutes at ff_hot. A 20-cycle cut of the bench at ff_hot (16 writes and 4
+reads, scratch runs on the tree of commit 76565dd) put 8,239 time points and
+29,737 iterations into 220 ns with trtol = 1, and 3,816 points with the
+default trtol, but then only 4 points through a regeneration. A pacing source
+with corners every 40 ps from 1.8 ns to 3.8 ns after each read edge restored
+26 points there at 4,611 points in all, and read every bit right.
+
+The stimulus of the pattern and disturb benches now carries such a source,
+with corners every 60 ps from 1.9 ns to 4.3 ns after the edge of every read.
+That window holds the SAE edge and the decision at every corner, from 2.08 ns
+and 2.34 ns at ff_hot to 3.46 ns and 3.92 ns at ss_hot. The two benches run at
+the default trtol with reltol 1e-3 and the 0.2 ns step limit. The pattern
+bench (``signoff sim`` at each corner on the tree of commit 3cc5378) reads
+all 512 bits right at the five corners and puts 15 (ff_hot) to 30 (ss_hot)
+time points through each regeneration. It takes 18.9 to 21.6 CPU minutes a
+corner, 101 minutes in all, against 174 minutes in run B of the README. The
+VPP droop during writes reads 30.80 mV at ff_hot, against 30.67 mV with
+trtol = 1 and 30.62 mV at reltol 1e-4 (6.7). The disturb bench reads all
+512 bits right at ff_hot in 17.8 CPU minutes, against 34 minutes in run B.
+
+The power bench keeps trtol = 1. At the default trtol its average moved from
+0.7617 mW to 0.7594 mW on the same tree, because the supply currents of the
+edges were taken at fewer points. The hold benches keep it too: hold_cell at
+ff_hot lost 129.9 mV of its one at the default trtol against 126.8 mV with
+trtol = 1, which is within 0.6 mV of a run at reltol 1e-4 (6.6).
+
 7. Model, trim and retention
 ============================
 
