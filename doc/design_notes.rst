@@ -692,7 +692,7 @@ decode and the write drivers started far from their levels. The bench states
 now set every rppd thermal node, the write drivers, the trim decode and the
 regulator's main levels, and the operating point converges in 34 to 43
 iterations at tt, ss_hot and ss_cold. At ff_hot and fs_hot it still needs
-gmin stepping; the cause was not found.
+gmin stepping; the cause is in 6.8.
 
 The vpp and loop benches have no bench state. In the clean-clone run of the
 README, signoff notes that their operating points converged only by
@@ -767,6 +767,54 @@ the README, put at least 30 time points through each regeneration against 11,
 and gave a VPP droop during writes of 30.62 mV against 30.67 mV. It took
 123 minutes on a machine shared with other runs, about twice the time of the
 run at 1e-3 beside it.
+
+6.8 Operating point at the fast corners and under mismatch
+----------------------------------------------------------
+
+The slice benches still reached their operating points only by gmin stepping
+at ff_hot and fs_hot, nominal and mismatch samples alike, and in some mismatch
+samples at ss_hot and ss_cold: 420 to 780 Newton iterations and 29 to 52 CPU
+seconds for each deck, with a singular matrix reported at nodes that changed
+from run to run (an hv PMOS of a level shifter, a read bitline, the capacitor
+of the load rail). With plain Newton alone, column ff_hot sample 1 did not
+converge in 1000 iterations. Two parts of the regulator had no hints.
+
+The OTA output. The slice hints hold FB at VREF and the tail and mirror diode
+of the OTA at fixed levels, which opens the loop, and the free output settles
+where those levels balance. At ff and fs the mirror diode sits near 0.55 V,
+under its 0.6 V hint: with every hint held by a source, the output of column
+ff_hot sample 1 sits at 1.13 V, against 0.91 V in the solution. The output
+lies between 0.31 V (ss_cold) and 0.91 V (ff_hot). At ss_cold, hints of 0.55 V
+and 0.6 V failed and 0.2 V to 0.45 V converged; at ff_hot, 1.1 V failed and
+0.3 V to 0.75 V converged; 0 V failed at every corner but ss_cold. The output
+is now hinted at VDD18 - 1.4 V, two slow hv source-gate voltages under VDD18
+(pass device and follower), which is at or below its level at every corner.
+
+The soft start. At VDD18 = 1.71 V the comparator's inputs are 33 mV apart, and
+with its nodes free the held-hint phase of column ss_cold sample 1 needed gmin
+stepping by itself. Its idle levels are now hinted: SCMP low, SDIV at 0.37 of
+VDD18, the comparator tail and mirror, and the open switch node at the OTA
+tail level.
+
+==================  ===========================  ==========================
+Deck                Before: iterations, CPU s    After: iterations, CPU s
+==================  ===========================  ==========================
+column ff_hot 1     552, 31.6                    25, 2.7
+column ff_hot 2     440, 28.7                    23, 2.4
+column ss_cold 1    749, 45.6                    40, 4.3
+hold_cell ff_hot 2  422, 31.7                    23, 2.8
+sense_trip ff_hot   568, 38.9                    37, 5.2
+==================  ===========================  ==========================
+
+The operating point now converges directly in 22 to 47 iterations in all 39
+decks tried: column nominal at the five corners and 23 mismatch samples at
+ff_hot, fs_hot, ss_hot and ss_cold; hold_cell ff_hot samples 1 to 6;
+sense_trip nominal at the five corners. A run of the column bench at ff_hot
+(nominal, samples 1 and 2) meets its rows with the same figures to five
+digits. In the sixth, nine printed values moved by one unit, because gmin
+stepping and plain Newton stop at operating points 0.22 mV apart at the OTA
+output and 10 uV apart at VPP, inside the Newton tolerance. The sense_trip
+bench at ff_hot gives a trip error of 0.44151 % against 0.44152 %.
 
 7. Model, trim and retention
 ============================

@@ -206,9 +206,9 @@ def regulator_hints(prefix, code):
     """VPP regulator settled at its code: FB at VREF, trim decode static.
 
     The whole macro converges directly with every node of the loop hinted, and
-    the slices (no prefix) with only the main levels: at ss_cold the full set
-    sent the column bench's operating point into gmin stepping (857 against
-    202 iterations).
+    the slices (no prefix) with the main levels, the OTA output and the soft
+    start at rest: at ss_cold the full set sent the column bench's operating
+    point into gmin stepping (857 against 202 iterations).
     """
     base = f"{prefix}xvpp."
     stage = f"{base}xstage."
@@ -222,6 +222,13 @@ def regulator_hints(prefix, code):
     else:
         words = [f"v({base}fb)={{vref}}", f"v({base}biasp)={{vdd18-0.95}}", f"v({base}xota.tail)={{vref+0.6}}",
                  f"v({base}xota.diode)=0.6", f"v({stage}gate)={{vdd18-0.6}}"]
+        # OTA output at or below its level at every corner, two slow hv
+        # source-gate voltages under VDD18. Left free or hinted above its
+        # level, it sent ff and fs into gmin stepping (design notes, 6.8).
+        words.append(f"v({base}drive)={{vdd18-1.4}}")
+        # soft start idle: comparator low, its switch open
+        words += [f"v({base}xota.sdiv)={{vdd18*0.37}}", f"v({base}xota.scmp)={LOW}", f"v({base}xota.smir)=0.7",
+                  f"v({base}xota.stail)={{vref+0.8}}", f"v({base}xota.ssd)={{vref+0.6}}"]
     for bit in range(3):
         value = (code >> bit) & 1
         words += [f"v({stage}t{bit})={level(value)}", f"v({stage}t{bit}b)={level(1 - value)}"]

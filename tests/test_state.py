@@ -103,3 +103,9 @@ def test_slices_get_only_the_main_regulator_levels():
     text = state.deck_lines("column")
     assert "v(vpp)=" not in text and "xstage.tap" not in text
     assert "v(xvpp.fb)={vref}" in text
+
+
+def test_slices_hint_the_ota_output_low_and_the_soft_start_at_rest():
+    text = state.deck_lines("hold_cell")
+    assert "v(xvpp.drive)={vdd18-1.4}" in text
+    assert "v(xvpp.xota.scmp)=0" in text and "v(xvpp.xota.sdiv)={vdd18*0.37}" in text
