@@ -674,8 +674,10 @@ column      tt       SR short of its level (mV)      8.0          7.7
 sense_trip  tt       trip error (%)                  0.115        0.115
 access      ss_hot   read access (ns)                3.472        3.469
 soa         ff_hot   devices over rating, idle/read  0 / 0        0 / 0
-hold_cell   ff_hot   every figure                    within 0.6 mV and 0.01 uA (6.6)
 ==========  =======  ==============================  ===========  ===========
+
+The hold_cell bench at ff_hot gives every figure within 0.6 mV and 0.01 uA of
+a run at reltol 1e-4 (6.6).
 
 The whole-macro benches pattern, disturb, power and hold take 25 to 45 CPU
 minutes each at reltol 1e-3. A tighter run of the pattern bench at ff_hot is
