@@ -700,8 +700,25 @@ The vpp and loop benches have no bench state. In the clean-clone run of the
 README, signoff notes that their operating points converged only by
 ngspice's transient fallback. The vpp bench takes its idle levels from those
 operating points and its write figures from transients that start at them,
-and both benches meet their rows. The node that stops the plain operating
-point was not looked for.
+and both benches meet their rows.
+
+The nodes that stop the plain operating point of the vpp bench were found
+later in hand runs of its deck at code 0 (scratch copies of the tree of commit
+76565dd), but no cheaper start came of them. At ss_cold they are the 272
+storage nodes: each reaches its cap_cmim through the kit's 55 mohm series
+resistor and has only leakage to hold it, which is far below the rounding of
+the matrix solve, so Newton, gmin stepping and source stepping all fail and
+the transient fallback leaves the nodes near 0.08 V. At tt the write word
+lines start the Newton iteration into an overflow, and a hint on them alone
+converges in 99 iterations. Hints did not save time. The .nodeset rows raised
+the fill-in of the factored matrix from about 10,500 to 90,400 entries, so
+99 hinted iterations took 9.5 s against 4.5 s for 685 unhinted ones. Hints that
+suit every code fell back to gmin stepping at codes 0 and 7, and the bench
+changes the code with alter inside one circuit. At ss_cold the idle VPP of
+code 0 from the fallback, 1.19645887 V, lies 0.7 uV from two solved
+operating points, about one unit of the last printed digit. The vpp bench
+therefore still takes the fallback, at 239 CPU seconds (tt) and 295 CPU
+seconds (ss_cold) for eight codes.
 
 6.3 Operating points of the slice and macro benches
 ---------------------------------------------------

@@ -62,85 +62,101 @@ The blocks and the signals between them are shown below.
 ## 2. Results
 
 The table gives each row of the specification, and the project's own rows,
-with the worst figure of the run that made it. Every figure comes from ngspice
-on transistors: the periphery is simulated from its schematic (with estimated
-wire loads), and the array from its extracted layout (capacitance only) in
-every bench that contains it. No figure comes from a model yet. The runs are
-these.
+with the worst figure of the run that made it. The circuit figures come from
+ngspice on transistors: the periphery is simulated from its schematic (with
+estimated wire loads), and the array from its extracted layout (capacitance
+only) in every bench that contains it. The retention figures marked model come
+from the Python model (habit/model.py), whose parameters the same bench
+characterises at its own corner from the extracted array and the schematic
+sense path. The runs are these.
 
 | Run | Command | Commit |
 |---|---|---|
 | A | `bash .ci/run` on a fresh clone with an empty HOME, which runs `make test` and so `signoff run` on signoff/habit.toml and signoff/habit_array.toml | 9c77561 |
-| B | the same on commit 89b0604, on a machine with no other runs; it exits 0 with the same verdicts, and gives the CPU table of section 5 | 89b0604 |
+| B | the same on commit 89b0604, on a machine with no other runs; it exits 0 with the same verdicts | 89b0604 |
+| C | the same on commit ede96c6, with the model, the trim procedure, the logic bench, the flow and the four planted faults; it exits 0 with SIGNOFF PASS on both configurations and gives the CPU table of section 5 | ede96c6 |
 
-The rows and their worst figures in run A are listed below.
+The rows and their worst figures in run C are listed below.
 
-| Row | Limit | Worst figure | Where | Array | Status |
+| Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_tt | at most 0 bits | 0 | tt | extracted | met |
 | checkerboard | at most 0 bits | 0 | every corner | extracted | met |
 | read_access | at most 4.0 ns | 3.47 | ss_hot | extracted | met |
-| retention_trimmed | at most 0 bits | 0 | ff_hot, middle code 4 | extracted | met at the middle code; the trim procedure is not built |
+| retention_trimmed | at most 0 bits | 0 of 256, at the picked code 7 | ff_hot | extracted | met |
 | retention_mismatch | at most 0 values | 0 of 80 | ff_hot, 40 samples | extracted | met |
-| retention_untrimmed | printed only | none | ff_hot | | not built (needs the model) |
+| retention_untrimmed | printed only | 86.5 us, worst cell of model die 1 at code 4 | ff_hot | model | printed |
 | column_mismatch | at most 0 reads | 0 of 480 | ss_cold, ss_hot, ff_hot, 40 samples each | extracted | met |
-| vpp_step_min | at least 32 mV | 38.9 | ss_hot | none | met |
-| vpp_step_max | at most 48 mV | 40.4 | ff_hot | none | met |
-| vpp_code_error | at most 45 mV | 10.6 | ss_cold | none | met |
-| vpp_phase_margin | at least 45 deg | 60.1 | ss_cold | none | met |
-| vpp_startup | at most 20 us | 2.15 | ss_cold | none | met |
+| vpp_step_min | at least 32 mV | 38.9 | ss_hot | schematic | met |
+| vpp_step_max | at most 48 mV | 40.4 | ff_hot | schematic | met |
+| vpp_code_error | at most 45 mV | 10.6 | ss_cold | schematic | met |
+| vpp_phase_margin | at least 45 deg | 60.1 | ss_cold | schematic | met |
+| vpp_startup | at most 20 us | 2.15 | ss_cold | schematic | met |
 | power | at most 1.0 mW | 0.762 | tt | extracted | met |
-| model_agreement, trimmed_yield | | none | | | not built |
-| logic_bench, logic_reset | at most 0 checks, at most 0 outputs | 0, 0 | tt, RTL in Icarus (section 5.1) | none | met in `make logic` on commit 81405a0, outside run A |
+| model_agreement | at most 25 % | 15.4 | tt | model and extracted | met |
+| trimmed_yield | at least 999 dies (stretch, printed) | 1000 at 40 us, 1000 at 20 us | ff_hot, 1000 dies | model | met |
+| logic_bench | at most 0 checks | 0 | RTL in Icarus (section 5.1) | RTL | met |
+| logic_reset | at most 0 outputs | 0 | RTL in Icarus | RTL | met |
 | flow_violations | at most 0 violations | 0 | flow run | routed | met |
-| flow_setup_slack | at least 0 ns | 0.6077 | flow run, slow Liberty corner | routed | met |
-| flow_hold_slack | at least 0 ns | 0.1117 | flow run, fast Liberty corner | routed | met |
+| flow_setup_slack | at least 0 ns | 0.6077 | slow Liberty corner | routed | met |
+| flow_hold_slack | at least 0 ns | 0.1117 | fast Liberty corner | routed | met |
 | disturb (project) | at most 0 bits | 0 | tt and ff_hot | extracted | met |
 | sense_trip (project) | at most 10 % | 0.44 | ff_hot | extracted | met |
 | rwl_droop (project) | at most 10 mV | 4.2 | tt | extracted | met |
-| vpp_peak (project) | at most 1.6 V | 1.489 | ff_hot, 1 us and 100 us ramps | none | met |
+| vpp_peak (project) | at most 1.6 V | 1.489 | ff_hot, 1 us and 100 us ramps | schematic | met |
 | soa_idle (project) | at most 0 devices | 0 | ff_hot, code 7 | extracted | met |
 | soa_read (project) | at most 0 devices | 0 | ff_hot, code 7 | extracted | met |
+| trimmed_yield_held (project) | at least 999 dies | 1000 | ff_hot, 1000 dies | model | met |
 | flow_false_selects (project) | at most 0 events | 0 | flow run, slow and fast | routed | met |
 | flow_missed_phases (project) | at most 0 cycles | 0 | flow run, slow and fast | routed | met |
 
-The array column says whether the bench contains the array, which is then
-always its extracted netlist (each run folder's cells.spice holds the
-subcircuit that Magic extracted). The drawn array alone passes DRC, LVS and
-its three read-current rows in run A (signoff/habit_array.toml). The planted
-faults are caught: a reference front end on a stray net moves the sense trip
-point by 10.3 to 11.1 % at the five corners, and a storage capacitor left
-unconnected in the layout script fails LVS. Of the 0.762 mW of power, 0.296 mW
-comes from VDD and 0.450 mW from VDD18, which feeds the regulator, the clamp
-replica, the preamplifier bias and the sense rail.
+Extracted means that the bench contains the array as its extracted netlist
+(each run folder's cells.spice holds the subcircuit that Magic extracted), and
+schematic that it contains no array. The drawn array alone passes DRC, LVS and
+its three read-current rows in run C (signoff/habit_array.toml). Of the
+0.762 mW of power, 0.296 mW comes from VDD and 0.450 mW from VDD18, which feeds
+the regulator, the clamp replica, the preamplifier bias and the sense rail.
 
-The five flow rows are not from runs A and B but from `make flow` on commit
-76b8a94, which runs `signoff sim signoff/habit.toml flow --corner tt`. They are
-the only figures that do not come from ngspice. The control logic is placed
-and routed by the stock flow, and OpenSTA times the routed netlist with the
-parasitics that OpenRCX extracted, at the kit's slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) Liberty corners with a 5 % derate, one corner at a time. The
-worst setup slack is the release of DEN before the next rising edge at the slow
-corner, and the worst hold slack is the latched read enable against the falling
-clock at its gate at the fast corner. Icarus then simulates the routed netlist
-with the SDF of each corner through writes to rows 3 and 4, reads after
-writes, and a stopped clock. The delays come out as 0.48 ns (slow) and 0.22 ns
-(fast) from CLK to WPH, and DEN holds 3.6 ns and 1.5 ns after CLK falls. The
-run took 143 s of user and 17 s of system CPU time (107 s of wall time, two
-threads).
+The four planted faults are caught in run C, as listed below.
 
-Run A also gives the column bench at the five corners without mismatch (the
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/reference_front_stray.patch | a reference front end on a stray net | sense_trip, 10.3 to 11.1 % at the five corners |
+| tests/faults/array_cap_open.patch | a storage capacitor left unconnected in the layout script | LVS of the drawn array |
+| tests/faults/word_line_at_vdd.patch | the idle write word line at VDD in place of VPP | trimmed_yield_held, 0 dies |
+| tests/faults/latch_open_high.patch | the address and command latches open while CLK is high | logic_bench, 9,985 checks |
+
+The retention rows come from three command benches (section 5.2). At ff_hot
+the trim procedure ran on the nominal model die and picked code 7, and the
+extracted array then held its checkerboard for 20 us at code 7 and read all
+256 bits right. The model gives the trimmed array 1201 us. At tt the model
+gives the nominal cell 69.8 ms at code 4, and hold_cell read right after
+69.8 ms and 78.0 ms and wrong after 87.2 ms, so the transistors hold 82.5 ms,
+within an 11.8 % bracket, and the model is 15.4 % short. The 1000 seeded
+model dies of the yield bench each picked code 7, and the worst retains
+619 us.
+
+The five flow rows and the two project flow rows come from the flow bench,
+which is the only source of figures that are not from ngspice or the model.
+The control logic is placed and routed by the stock flow, and OpenSTA times
+the routed netlist with the parasitics that OpenRCX extracted, at the kit's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 %
+derate, one corner at a time. The worst setup slack is the release of DEN
+before the next rising edge at the slow corner, and the worst hold slack is
+the latched read enable against the falling clock at its gate at the fast
+corner. Icarus then simulates the routed netlist with the SDF of each corner
+through writes to rows 3 and 4, reads after writes, and a stopped clock. The
+delays come out as 0.48 ns (slow) and 0.22 ns (fast) from CLK to WPH, and DEN
+holds 3.60 ns and 1.54 ns after CLK falls.
+
+Run C also gives the column bench at the five corners without mismatch (the
 worst of its four cases): the margin is 5.55 uA at tt, 4.39 at ss_hot, 6.06 at
 ss_cold, 5.11 at ff_hot and 4.51 at fs_hot, and the smallest sense signal is
-108 to 162 mV. The pattern bench prints 10 to 12 time points through each
-StrongARM decision and a VPP droop during writes of 27 to 37 mV.
-
-Commit 7a928fa, made after run A, changes only the operating-point hints of
-the slice benches. On it, the column and sense_trip benches at the five
-corners, six column samples at ss_hot, access at ss_hot and hold_cell at
-ff_hot were run again (`signoff sim`); the figures that run A also has agree
-to the last digit or two printed, and a column run at ss_cold takes 30 s
-against 125 s in run A.
+108 to 162 mV. The pattern bench prints 15 (ff_hot) to 30 (ss_hot) time points
+through each StrongARM decision, which its read pacing sets (design notes,
+section 6.9), and a VPP droop during writes of 27 to 38 mV. The operating
+points of the slice benches converge without gmin stepping at every corner and
+in every mismatch sample (design notes, section 6.8).
 
 ## 3. Margins under mismatch
 
@@ -148,7 +164,8 @@ The column bench reads one row of four cases (a one among zeros, a zero among
 ones, solid ones and solid zeros) and prints the margin of each in uA, against
 an eighth of the reference clamp current, and the signal at the latch inputs
 in mV. The table gives the mean and standard deviation of each sample's worst
-margin and worst sense signal over the 40 mismatch samples of run A.
+margin and worst sense signal over the 40 mismatch samples of run C. They are
+the same as in run A to the digits given.
 
 | Bench | Corner | Wrong | Worst margin, mean and sd | Worst sense signal, mean and sd |
 |---|---|---|---|---|
@@ -192,40 +209,50 @@ a sign-off. Every open item stands in `signoff/pending` with its reason, and
 
 Each bench is a plain ngspice deck in `benches/`, run at one corner by
 `make BENCH CORNER=tt` (for example `make column CORNER=ss_cold`), which calls
-`signoff sim signoff/habit.toml BENCH --corner CORNER`. The table gives the
-time of each bench in run B, on 8 cores with no other runs. Every run is
-single-threaded, and the time of one run is the time from its deck to its log
-in the run folder.
+`signoff sim signoff/habit.toml BENCH --corner CORNER`. The command benches
+(hold, agreement, yield, logic and flow) run the same way. The table gives the
+time of each bench in run C, on 8 cores with no other runs. Every run is
+single-threaded, and the time of one run is the time from its deck or command
+to its last output in the run folder.
 
 | Bench | Runs in `make test` | Time of the runs | Longest run |
 |---|---|---|---|
-| pattern | 5 | 174 min | 36 min (ff_hot) |
-| column | 125 (40 samples at three corners, and five nominal) | 99 min | 1.4 min |
-| disturb | 2 (tt, ff_hot) | 66 min | 34 min |
-| hold_cell | 40 | 61 min | 2.3 min |
-| hold | 1 | 21 min | 21 min |
-| vpp | 5 | 17 min | 6.4 min (ss_cold) |
-| power | 1 | 17 min | 17 min |
-| sense_trip | 5, and 5 for the planted fault | 12 min | 2.0 min |
-| loop | 5 | 3.5 min | 1.3 min |
-| vpp_start | 5 | 3.4 min | 0.8 min |
+| pattern | 5 | 94.6 min | 19.8 min (ss_cold) |
+| disturb | 2 (tt, ff_hot) | 39.7 min | 20.4 min (ff_hot) |
+| column | 125 (40 samples at three corners, and five nominal) | 39.6 min | 0.4 min |
+| hold_cell | 40 | 29.6 min | 0.9 min |
+| hold (characterisation, trim, held checkerboard) | 1 | 17.2 min | 17.2 min |
+| vpp | 5 | 16.5 min | 6.1 min (ss_cold) |
+| power | 1 | 15.5 min | 15.5 min |
+| sense_trip | 5 | 3.4 min | 0.7 min |
+| vpp_start | 5 | 3.6 min | 0.9 min |
+| loop | 5 | 3.3 min | 1.3 min |
+| yield (1000 model dies) | 1 | 3.2 min | 3.2 min |
+| agreement (model and four hold_cell runs) | 1 | 3.0 min | 3.0 min |
+| flow | 1 | 1.7 min (two threads) | 1.7 min |
 | soa | 1 | 1.5 min | 1.5 min |
-| access | 1 | 0.6 min | 0.6 min |
-| array (habit_array.toml) | 3 | under 1 min | |
+| access | 1 | 0.4 min | 0.4 min |
+| logic (Icarus) | 1 | under 0.1 min | |
+| planted faults of habit.toml | sense_trip at five corners, yield, logic | 3.0 min of wall time | |
+| array (habit_array.toml), with its LVS fault | 3 | under 1 min | |
 | decoder, rowdrv, wdrv, ctrl | 0 (design benches) | | 1 to 4 min each |
-| logic (Icarus) | 1, and 1 for the planted fault; not in runs A and B | 1.7 CPU seconds | |
 
-`/usr/bin/time` measured 477 CPU minutes for the whole of run B, in 1 hour
-24 minutes of wall time (run A, on a shared machine, took 616 CPU minutes in
-2 hours 2 minutes). That is more than twice the aim of 200 CPU minutes, and
-several runs are longer than 15 minutes, so a machine with 2 cores would need
-about four hours. The whole-macro benches dominate: each simulates 32 to 64
-cycles of the full macro at reltol 1e-3 and trtol = 1, the setting that
-resolves the StrongARM decision (design notes, section 6.1), and the five
-pattern runs alone take over a third of the time. The hold benches no longer
-step through the stopped clock, and the operating points no longer need gmin
-stepping at most corners (design notes, sections 6.2, 6.3 and 6.6), but a
-large cut needs shorter whole-macro benches, which are not built.
+`/usr/bin/time` measured 280 CPU minutes (16,686 s of user and 135 s of
+system time) for the whole of run C, in 49 minutes of wall time. Run B took
+477 CPU minutes in 1 hour 24 minutes, and run A, on a shared machine,
+616 CPU minutes in 2 hours 2 minutes. Run C is still 40 % over the 200 CPU
+minutes allowed, and the pattern, disturb, hold and power runs are each
+longer than 15 minutes, so a machine with 2 cores would need about two and a
+half hours. Three cuts are recorded in the design notes: operating-point
+hints and pacing of the hold benches (sections 6.2, 6.3 and 6.6), read pacing
+in place of trtol = 1 in the pattern and disturb benches (section 6.9, 101 and
+40 minutes against 174 and 66), and hints that let the mismatch samples of the
+slice benches converge without gmin stepping (section 6.8, column and
+hold_cell 40 and 30 minutes against 99 and 61). The rest is set by what the
+specification fixes: 64 cycles of the whole macro at five corners, two
+disturb runs of 64 cycles, 160 mismatch samples of a column slice of about
+1,900 devices, and PSP evaluation at about 6.4 us per device and iteration.
+The open row stands in signoff/pending.
 
 ### 5.1 Logic bench
 
@@ -306,7 +333,7 @@ picture doc/habit_array.png. The areas below are those of the drawn layout.
 
 The cell width is set by the storage node's TopMetal1 plate and its spacing.
 The array passes the kit's DRC with no violation and matches its schematic in
-LVS (912 devices) in run A.
+LVS (912 devices) in run C.
 
 ![array layout](doc/habit_array.png)
 
@@ -334,16 +361,15 @@ The pins of habit_macro are listed below, in the order of its subcircuit.
 
 ## 8. Open items
 
-The open rows and the parts not built yet are in `signoff/pending`, which CI
-prints. They are the model and its agreement and yield rows, the trim
-procedure, the logic bench and reset test, the datasheet, and
-the two planted faults that need them. Beside them, runs A and B miss these aims
-of the second cut.
+Every row, cell and fault of the specification is built, and run C signs off
+both configurations. The one open row in `signoff/pending`, which CI prints,
+is the project's own: the CPU time of a clean-clone CI run. Beside it, run C
+misses these aims of the second cut.
 
-| Aim | Figure in run A |
+| Aim | Figure in run C |
 |---|---|
-| CPU time of a clean-clone CI run, at most 200 CPU minutes | 477 CPU minutes in run B (section 5) |
-| no single run over 15 minutes | pattern, disturb, hold, power and one vpp run are longer |
+| CPU time of a clean-clone CI run, at most 200 CPU minutes | 280 CPU minutes (section 5) |
+| no single run over 15 minutes | pattern, disturb, hold and power runs take 15.5 to 20.4 minutes |
 | each column case reaches the latch with five times the first cut's signal | 2.0 to 4.6 times (design notes, section 5.2) |
 | the reference node within a tenth of the smallest signal when SAE rises | within a tenth at tt, ss_hot, ss_cold and fs_hot; 11.9 mV against 112.9 mV (10.5 %) at ff_hot, and about a seventh at one corner crossing (doc/crossings.rst) |
 
