@@ -93,12 +93,12 @@ build/crossings/%.log: build
 	    --out build/crossings/$* > $@.part 2>&1 && mv $@.part $@
 
 # ------------------------------------------------------------------------------
-# Datasheet plots (make plots RUN=folder of a hold bench run)
+# Datasheet plots (make plots RUN=hold bench folder READ=access read_waveform.dat)
 # ------------------------------------------------------------------------------
 
 plots: | venv
 	@test -n "$(RUN)" || { echo "make plots needs RUN, the folder of a hold bench run"; exit 1; }
-	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/plots.py $(RUN) $(if $(READ),--read $(READ))
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

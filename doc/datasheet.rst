@@ -145,14 +145,28 @@ The timing figures below are the worst of the run named in each line (section
 ================================================  ==========  ==========  ===  =========
 Figure (ns)                                       Limit       Value       Run  Source
 ================================================  ==========  ==========  ===  =========
-Input change after a rising CLK edge              0.5 to 3.0  met         F    routed
-CLK to WPH, slow and fast Liberty corners                     0.48, 0.22  F    routed
-DEN held after CLK falls, slow and fast                       3.6, 1.5    F    routed
-DEN fall after WPH, typical hold-cell delays      1 to 4      1.80        L    RTL
+Input change after a rising CLK edge              0.5 to 3.0  met         C    routed
+CLK to WPH, slow and fast Liberty corners                     0.48, 0.22  C    routed
+DEN held after CLK falls, slow and fast                       3.60, 1.54  C    routed
+DEN fall after WPH, typical hold-cell delays      1 to 4      1.80        C    RTL
 ================================================  ==========  ==========  ===  =========
 
 The input window is the one that the flow run times. Read access, from the
 RWL edge to the latched Q, is in section 4.3.
+
+3.4 Read waveform
+-----------------
+
+The read of row 0 in the access bench at ss_hot, the slowest corner for read
+access, is plotted below (run C, extracted array). RPH rises at 1 ns, RWL0
+falls and the sense nodes part, SAE fires when the reference node has settled,
+and Q0 (a one) rises 3.47 ns after the RWL edge while Q1 (a zero) stays low.
+
+.. figure:: read_ss_hot.png
+
+   Read of row 0 at ss_hot, run C (extracted array): phases and outputs
+   above, the reference node SR and the sense nodes of a one and a zero
+   below.
 
 4. Electrical characteristics
 =============================
@@ -166,12 +180,9 @@ listed below.
 ===  ==============================================================  ========
 Run  Command                                                         Commit
 ===  ==============================================================  ========
-A    ``make test`` on a clean clone, which runs ``signoff run`` on    9c77561
-     both sign-off configurations
-B    the same on an otherwise idle machine, same verdicts             89b0604
-F    ``make flow`` (OpenROAD flow, OpenSTA, Icarus with SDF)          76b8a94
-L    ``make logic`` (logic bench and reset test in Icarus)            81405a0
-M    ``signoff sim`` of the hold, yield and agreement benches          3a19dbf
+C    ``bash .ci/run`` on a clean clone with an empty HOME, which      ede96c6
+     runs ``make test`` and so ``signoff run`` on both sign-off
+     configurations, the logic bench and the flow included
 ===  ==============================================================  ========
 
 The source column says what was simulated. Extracted means ngspice on the
@@ -203,29 +214,30 @@ The table gives the rows of the array, the sense path and retention, with
 the worst figure over the corners named. The regulator rows are in section 6,
 power in section 7, and the logic and flow rows in section 9.
 
-========================  ===========  =============  ==================  ===  =========
+========================  ===========  =============  ==================  ===  ===================
 Row                       Limit        Value          Corner              Run  Source
-========================  ===========  =============  ==================  ===  =========
-function_tt (bits)        0            0              tt                  A    extracted
-checkerboard (bits)       0            0              all five            A    extracted
-read_access (ns)          <= 4.0       3.47           ss_hot              A    extracted
-retention_trimmed (bits)  0            0 at code 4    ff_hot              A    extracted
-retention_mismatch        0 values     0 of 80        ff_hot, 40 samples  A    extracted
-retention_untrimmed (us)  printed      79.7           ff_hot, code 4      M    model
-column_mismatch           0 reads      0 of 480       three, 40 samples   A    extracted
-model_agreement (%)       <= 25        not measured   tt                  M    model
-trimmed_yield (dies)      >= 999       1000           ff_hot              M    model
-disturb (bits)            0            0              tt, ff_hot          A    extracted
-sense_trip (%)            <= 10        0.44           ff_hot              A    extracted
-rwl_droop (mV)            <= 10        4.2            tt                  A    extracted
-soa_idle (devices)        0            0              ff_hot, code 7      A    extracted
-soa_read (devices)        0            0              ff_hot, code 7      A    extracted
-========================  ===========  =============  ==================  ===  =========
+========================  ===========  =============  ==================  ===  ===================
+function_tt (bits)        0            0              tt                  C    extracted
+checkerboard (bits)       0            0              all five            C    extracted
+read_access (ns)          <= 4.0       3.47           ss_hot              C    extracted
+retention_trimmed (bits)  0            0 at code 7    ff_hot              C    extracted
+retention_mismatch        0 values     0 of 80        ff_hot, 40 samples  C    extracted
+retention_untrimmed (us)  printed      86.5           ff_hot, code 4      C    model
+column_mismatch           0 reads      0 of 480       three, 40 samples   C    extracted
+model_agreement (%)       <= 25        15.4           tt                  C    model and extracted
+trimmed_yield (dies)      >= 999       1000           ff_hot              C    model
+trimmed_yield_held        >= 999       1000           ff_hot              C    model
+disturb (bits)            0            0              tt, ff_hot          C    extracted
+sense_trip (%)            <= 10        0.44           ff_hot              C    extracted
+rwl_droop (mV)            <= 10        4.2            tt                  C    extracted
+soa_idle (devices)        0            0              ff_hot, code 7      C    extracted
+soa_read (devices)        0            0              ff_hot, code 7      C    extracted
+========================  ===========  =============  ==================  ===  ===================
 
-The column_mismatch corners are ss_cold, ss_hot and ff_hot. Run A measured
-retention_trimmed at the middle code 4, before the trim procedure existed.
-The transistor hold at the picked code 7 in run M is still running, see the
-README.
+The column_mismatch corners are ss_cold, ss_hot and ff_hot. retention_trimmed
+is the checkerboard held for 20 us on the extracted array at the code that
+the trim procedure picked on the model of the same run. trimmed_yield is a
+stretch row and trimmed_yield_held the project's gate on the same figure.
 
 5. Retention and trim
 =====================
@@ -246,19 +258,19 @@ unit test runs the procedure on dies whose best code is known.
 --------------------------
 
 The table gives the retention of the nominal model die at ff_hot for each
-code (run M, model). The procedure picked code 7.
+code (run C, model). The procedure picked code 7.
 
 ====  =======  ==========  ==========  ==========
 Code  VPP (V)  Ones (us)   Zeros (us)  Worse (us)
 ====  =======  ==========  ==========  ==========
-0     1.2042   346.7       3.3         3.3
-1     1.2445   370.0       8.6         8.6
-2     1.2848   405.6       22.1        22.1
-3     1.3250   464.4       55.9        55.9
-4     1.3653   724.1       132.9       132.9
-5     1.4056   3596.8      283.7       283.7
-6     1.4459   > 100000    573.7       573.7
-7     1.4863   > 100000    1040.8      1040.8
+0     1.2042   346.7       3.6         3.6
+1     1.2445   370.0       9.5         9.5
+2     1.2848   405.6       24.3        24.3
+3     1.3250   464.4       61.6        61.6
+4     1.3653   724.1       146.6       146.6
+5     1.4056   3596.8      317.9       317.9
+6     1.4459   > 100000    653.3       653.3
+7     1.4863   > 100000    1198.1      1198.1
 ====  =======  ==========  ==========  ==========
 
 A figure of > 100000 us means the cells held through the longest hold of the
@@ -271,17 +283,17 @@ highest code, as it did on every die of the yield bench (section 5.3).
 .. figure:: retention_ff_hot.png
 
    Retention of ones and zeros against the VPP code, nominal model die,
-   ff_hot, run M (model). The dashed line marks the specification's 20 us hold.
+   ff_hot, run C (model). The dashed line marks the specification's 20 us hold.
 
-The plots of this datasheet are written by doc/plots.py from the folder of
-the hold bench of run M (``make plots RUN=folder``).
+The plots of this datasheet are written by doc/plots.py from the folders of
+the hold and access benches of run C (``make plots RUN=folder READ=file``).
 
 5.3 Mismatch and yield
 ----------------------
 
 The model draws a threshold shift for every storage device, write device and
 reference cell, and an offset for every sense column. The spreads below were
-characterised at ff_hot in run M, from the extracted array and the schematic
+characterised at ff_hot in run C, from the extracted array and the schematic
 sense path.
 
 ==========================================  =============
@@ -293,22 +305,38 @@ Reference cell storage threshold sigma      4.4 mV
 Sense offset, mean                          0.10 uA
 Sense offset, sigma                         0.07 uA
 Trip current (an eighth of the reference)   17.3 uA
-Reference current                           138.5 uA
+Reference current                           138.6 uA
 ==========================================  =============
 
 The untrimmed retention of section 4.3 is the worst of the 256 cells of
 seeded die 1 at the middle code 4. In the yield bench 1000 model dies were
 trimmed one by one, and every die picked code 7. All 1000 retain 40 us and
-20 us at their picked code, and the worst die retains 548 us (run M, ff_hot,
-model).
+20 us at their picked code, and the worst die retains 619 us (run C, ff_hot,
+model). The nominal die, trimmed to code 7, retains 1201 us.
 
 5.4 Model against transistors
 -----------------------------
 
-At tt the model gives a retention of 61.8 ms for the nominal cell at code 4,
-limited by zeros, while ones do not fail within 1 s (run M, model). The
-transistor comparison is still being debugged, and no agreement figure exists
-yet.
+At tt the model gives the nominal cell a retention of 69.8 ms at code 4,
+limited by zeros (run C, model). The agreement bench then holds one cell of
+each data value on the extracted array with its column load and schematic
+sense amplifier, with the hold stepped up by a factor of 1.25 and bisected
+once. The holds and their results are listed below.
+
+=========  ==========  ==================
+Hold (ms)  Read        Worst margin (uA)
+=========  ==========  ==================
+69.8       right       +0.42
+78.0       right       -0.23
+87.2       wrong       -0.89
+=========  ==========  ==================
+
+The transistors therefore hold 82.5 ms (the geometric middle of the last right
+and the first wrong hold, within an 11.8 % bracket), and the model is 15.4 %
+short of them, against the limit of 25 %. The worst margin is the zero's
+clamp current against an eighth of the reference current. The read at
+78.0 ms is right with a negative margin because the latch, which the model
+leaves out, still decides for the zero there.
 
 6. VPP regulator
 ================
@@ -321,12 +349,12 @@ sets the dominant pole, and a lag network on the OTA output (90 kohm rppd and
 1.8 pF) keeps the full gain at DC. While VDD18 ramps, a soft start keeps VPP
 near 0.9 of the rail at code 7, and it lets go when VDD18 passes 1.62 V.
 
-The output at ff_hot is plotted below (run M, schematic) and listed by code
+The output at ff_hot is plotted below (run C, schematic) and listed by code
 in section 5.2. Its steps are 40.2 to 40.4 mV.
 
 .. figure:: vpp_ff_hot.png
 
-   VPP against the trim code at ff_hot, run M (schematic), with the nominal
+   VPP against the trim code at ff_hot, run C (schematic), with the nominal
    line 1.20 V + 40 mV x code.
 
 The regulator figures over the five corners are listed below.
@@ -334,13 +362,13 @@ The regulator figures over the five corners are listed below.
 ================================  ======  ========  ========  ===  =========
 Figure                            Limit   Value     Corner    Run  Source
 ================================  ======  ========  ========  ===  =========
-Smallest step between codes (mV)  >= 32   38.9      ss_hot    A    schematic
-Largest step between codes (mV)   <= 48   40.4      ff_hot    A    schematic
-Largest code error (mV)           <= 45   10.6      ss_cold   A    schematic
-Phase margin, worst code (deg)    >= 45   60.1      ss_cold   A    schematic
-Start-up to within 45 mV (us)     <= 20   2.15      ss_cold   A    schematic
-Peak VPP, codes 0 and 7 (V)       <= 1.6  1.489     ff_hot    A    schematic
-Droop during writes (mV)                  27 to 37  all five  A    extracted
+Smallest step between codes (mV)  >= 32   38.9      ss_hot    C    schematic
+Largest step between codes (mV)   <= 48   40.4      ff_hot    C    schematic
+Largest code error (mV)           <= 45   10.6      ss_cold   C    schematic
+Phase margin, worst code (deg)    >= 45   60.1      ss_cold   C    schematic
+Start-up to within 45 mV (us)     <= 20   2.15      ss_cold   C    schematic
+Peak VPP, codes 0 and 7 (V)       <= 1.6  1.489     ff_hot    C    schematic
+Droop during writes (mV)                  27 to 38  all five  C    extracted
 ================================  ======  ========  ========  ===  =========
 
 Start-up and peak are taken over rail ramps of 1 us and 100 us. The droop
@@ -350,7 +378,7 @@ comes from the pattern bench at code 4.
 ========
 
 The power is the average from every supply and bench level while the macro
-alternates writes and reads of a checkerboard at 100 MHz. The split in run A
+alternates writes and reads of a checkerboard at 100 MHz. The split in run C
 at tt (extracted) is given below.
 
 ===================================  ==========
@@ -383,7 +411,7 @@ Drawn extent, with a dummy column at each edge             68.72 x 86.72   5959
 Areas are in square micrometres. The cell width is set by the TopMetal1
 plate of the storage capacitor and its spacing. The drawn array passes the
 kit's DRC with no violation and matches its schematic in LVS (912 devices)
-in run A. The periphery is not drawn except the control logic, which is
+in run C. The periphery is not drawn except the control logic, which is
 placed and routed by the stock OpenROAD flow.
 
 .. figure:: habit_array.png
@@ -405,14 +433,14 @@ figures are listed below.
 ========================================  =========  =======  ===  ========
 Figure                                    Limit      Value    Run  Source
 ========================================  =========  =======  ===  ========
-Logic bench failures                      0          0        L    RTL
-Reads compared                            >= 1000    2039     L    RTL
-Unknown outputs after reset               0          0        L    RTL
-Routing violations                        0          0        F    routed
-Worst setup slack, slow corner (ns)       >= 0       0.6077   F    routed
-Worst hold slack, fast corner (ns)        >= 0       0.1117   F    routed
-False selects, slow and fast              0          0        F    routed
-Missed phases, slow and fast              0          0        F    routed
+Logic bench failures                      0          0        C    RTL
+Reads compared                            >= 1000    2039     C    RTL
+Unknown outputs after reset               0          0        C    RTL
+Routing violations                        0          0        C    routed
+Worst setup slack, slow corner (ns)       >= 0       0.6077   C    routed
+Worst hold slack, fast corner (ns)        >= 0       0.1117   C    routed
+False selects, slow and fast              0          0        C    routed
+Missed phases, slow and fast              0          0        C    routed
 ========================================  =========  =======  ===  ========
 
 The worst setup path is the release of DEN before the next rising edge, and
@@ -423,30 +451,21 @@ the logic bench count 9,985 failures.
 10. Open items
 ==============
 
-The open rows and unfinished parts stand in signoff/pending, and the
-sign-off verdict is SIGNOFF OPEN while any remains. The table lists them with
-the aims of the second cut that runs A and B miss.
+Every row of the specification is met or printed in run C, and both sign-off
+configurations end with SIGNOFF PASS. The items that remain open are listed
+below.
 
 =========================================  ===================================================
 Item                                       State
 =========================================  ===================================================
-model_agreement                            The transistor side of the agreement bench stops in
-                                           ngspice at its first hold (run M, tt), so no error
-                                           figure exists.
-Transistor hold at the picked code 7       Still running in run M, see the README.
-CPU time of a clean-clone run              477 CPU minutes in run B against an aim of 200.
-Single runs over 15 minutes                pattern, disturb, hold, power and one vpp run.
-Sense signal five times the first cut's    2.0 to 4.6 times (design notes, section 5.2).
+CPU time of a clean-clone run              280 CPU minutes in run C against 200 allowed. It
+                                           stands in signoff/pending.
+Single runs over 15 minutes                pattern, disturb, hold and power, 15.5 to 20.4
+                                           minutes each.
+Sense signal five times the first cut's    2.0 to 4.6 times.
 Reference node within a tenth of the       10.5 % at ff_hot (11.9 mV against 112.9 mV) in
-smallest signal at SAE                     run A, and about a seventh at one corner crossing.
-Circuit fault that moves a model figure    No run of the planted fault (word line at VDD,
-                                           against trimmed_yield_held) is recorded here.
+smallest signal at SAE                     run C, and about a seventh at one corner crossing.
 =========================================  ===================================================
 
 At the corner crossing the reads are still right with 4.7 uA of margin
 (HABIT crossings of corners, section 3).
-
-The characterisation file of run M holds no write word-line levels and no
-write-device swing, which the model of commit 3a19dbf requires to load it. The
-retention, yield and characterisation figures of run M must therefore be
-repeated on the committed tree before they are signed off.

@@ -925,13 +925,15 @@ decays with it. hold_cell, with the hold stepped from that figure, read both
 values right after 69.8 ms and 78.0 ms and read the zero wrong after
 87.2 ms, so the transistors hold 82.5 ms (geometric middle of the last
 bracket, 11.8 % wide), and the model is 15.4 % short. The clamp-current
-margin of the zero crosses zero between 69.8 ms (+0.49 uA) and 78.0 ms
+margin of the zero crosses zero between 69.8 ms (+0.42 uA) and 78.0 ms
 (-0.23 uA), closer to the model, so most of the difference is the decision
 itself: the latch still reads the zero right with the zero's current
 0.2 uA above an eighth of the reference. The model takes the preamplifier's
-crossing as the trip point and leaves the latch out (section 7.1). The run
-is the agreement bench on the tree of commit 83e85c4 (`signoff sim`, about
-3.5 CPU minutes).
+crossing as the trip point and leaves the latch out (section 7.1). The
+figures are those of the agreement bench in run C of the README (clean-clone
+CI on commit ede96c6, 3.0 minutes). On the tree of commit 83e85c4 the same
+bench gave +0.49 uA at 69.8 ms and the same holds and reads; the cause of
+that difference was not looked for.
 
 7.4 Failures met on the way
 ---------------------------
