@@ -201,8 +201,9 @@ The project needs these tools on the machine.
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 | `make venv` installs numpy, scipy, pytest and matplotlib into `.venv` |
 
-While the sign-off lists open items its verdict is SIGNOFF OPEN, which is not
-a sign-off. Every open item stands in `signoff/pending` with its reason, and
+While a row that signoff judges is open, its verdict is SIGNOFF OPEN, which
+is not a sign-off. Every open item stands in `signoff/pending` with its
+reason, the project's own rows too, which signoff does not judge, and
 `make pending` prints the list.
 
 ## 5. Benches and CPU time
