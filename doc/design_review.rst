@@ -222,9 +222,11 @@ lists the repairs.
      - Holds run with no step limit and paced time points, and the operating
        points start from generated hints. The numerics of F3 and the benches
        added since cost more than that saves: the clean-clone run took 477
-       CPU-minutes on an idle machine, and the aim of 200 is not met
-       (README, sections 5 and 8).
-     - clean-clone run (run A of the README)
+       CPU-minutes on an idle machine (run B). Read pacing in the pattern and
+       disturb benches and direct operating points of the mismatch samples
+       (design notes 6.8 and 6.9) brought it to 280 CPU-minutes, which still
+       misses the 200 allowed (README, sections 5 and 8).
+     - clean-clone runs B and C of the README
    * - F7
      - VPP followed the rail to 1.79 to 1.88 V at power-up.
      - high
