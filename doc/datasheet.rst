@@ -458,8 +458,9 @@ below.
 =========================================  ===================================================
 Item                                       State
 =========================================  ===================================================
-CPU time of a clean-clone run              280 CPU minutes in run C against 200 allowed. It
-                                           stands in signoff/pending.
+CPU time of a clean-clone run              280 CPU minutes in run C, and 307 in a repeat on
+                                           commit f5f1aa0, against 200 allowed. It stands
+                                           in signoff/pending.
 Single runs over 15 minutes                pattern, disturb, hold and power, 15.5 to 20.4
                                            minutes each.
 Sense signal five times the first cut's    2.0 to 4.6 times.

@@ -75,6 +75,7 @@ sense path. The runs are these.
 | A | `bash .ci/run` on a fresh clone with an empty HOME, which runs `make test` and so `signoff run` on signoff/habit.toml and signoff/habit_array.toml | 9c77561 |
 | B | the same on commit 89b0604, on a machine with no other runs; it exits 0 with the same verdicts | 89b0604 |
 | C | the same on commit ede96c6, with the model, the trim procedure, the logic bench, the flow and the four planted faults; it exits 0 with SIGNOFF PASS on both configurations and gives the CPU table of section 5 | ede96c6 |
+| D | the same on commit f5f1aa0, which changes only documents and a reason in signoff/pending; it exits 0 with SIGNOFF PASS on both configurations and every row's figure equal to run C's | f5f1aa0 |
 
 The rows and their worst figures in run C are listed below.
 
@@ -239,7 +240,9 @@ to its last output in the run folder.
 | decoder, rowdrv, wdrv, ctrl | 0 (design benches) | | 1 to 4 min each |
 
 `/usr/bin/time` measured 280 CPU minutes (16,686 s of user and 135 s of
-system time) for the whole of run C, in 49 minutes of wall time. Run B took
+system time) for the whole of run C, in 49 minutes of wall time, and
+307 CPU minutes in 52 minutes for run D of the same benches, whose pattern
+runs took 109 minutes against 95. Run B took
 477 CPU minutes in 1 hour 24 minutes, and run A, on a shared machine,
 616 CPU minutes in 2 hours 2 minutes. Run C is still 40 % over the 200 CPU
 minutes allowed, and the pattern, disturb, hold and power runs are each
@@ -369,7 +372,7 @@ misses these aims of the second cut.
 
 | Aim | Figure in run C |
 |---|---|
-| CPU time of a clean-clone CI run, at most 200 CPU minutes | 280 CPU minutes (section 5) |
+| CPU time of a clean-clone CI run, at most 200 CPU minutes | 280 CPU minutes in run C and 307 in run D (section 5) |
 | no single run over 15 minutes | pattern, disturb, hold and power runs take 15.5 to 20.4 minutes |
 | each column case reaches the latch with five times the first cut's signal | 2.0 to 4.6 times (design notes, section 5.2) |
 | the reference node within a tenth of the smallest signal when SAE rises | within a tenth at tt, ss_hot, ss_cold and fs_hot; 11.9 mV against 112.9 mV (10.5 %) at ff_hot, and about a seventh at one corner crossing (doc/crossings.rst) |
