@@ -75,7 +75,7 @@ sense path. The runs are these.
 | A | `bash .ci/run` on a fresh clone with an empty HOME, which runs `make test` and so `signoff run` on signoff/habit.toml and signoff/habit_array.toml | 9c77561 |
 | B | the same on commit 89b0604, on a machine with no other runs; it exits 0 with the same verdicts | 89b0604 |
 | C | the same on commit ede96c6, with the model, the trim procedure, the logic bench, the flow and the four planted faults; it exits 0 with SIGNOFF PASS on both configurations and gives the CPU table of section 5 | ede96c6 |
-| D | the same on commit f5f1aa0, which changes only documents and a reason in signoff/pending; it exits 0 with SIGNOFF PASS on both configurations and every row's figure equal to run C's | f5f1aa0 |
+| D | the same on commit f5f1aa0, which changes only documents, plots, the plots target of the Makefile and a reason in signoff/pending; it exits 0 with SIGNOFF PASS on both configurations and every row's figure equal to run C's | f5f1aa0 |
 
 The rows and their worst figures in run C are listed below.
 
