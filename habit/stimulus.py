@@ -189,8 +189,9 @@ def read_pacing_points(cycles, edges):
     """Corners every READ_PACE_NS over the sense window of every read, alternating 0 and 1 mV.
 
     The window runs from before the earliest SAE edge (2.1 ns at ff_hot) to
-    after the latest StrongARM decision (3.9 ns at ss_hot), so that each
-    regeneration is taken in steps of at most 0.4 of the pace at every corner.
+    after the latest StrongARM decision (3.9 ns at ss_hot). The pattern bench
+    then puts 15 (ff_hot) to 30 (ss_hot) time points through each
+    regeneration.
     """
     start, end = READ_WINDOW_NS
     count = math.ceil((end - start) / READ_PACE_NS - 1e-9)

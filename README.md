@@ -256,7 +256,9 @@ hold_cell 40 and 30 minutes against 99 and 61). The rest is set by what the
 specification fixes: 64 cycles of the whole macro at five corners, two
 disturb runs of 64 cycles, 160 mismatch samples of a column slice of about
 1,900 devices, and PSP evaluation at about 6.4 us per device and iteration.
-The open row stands in signoff/pending.
+The open row stands in signoff/pending. `.ci/run` prints its own CPU time
+at the end, and fails if a run over 200 CPU minutes finds the row missing
+from the list, or a run within them finds it still there.
 
 ### 5.1 Logic bench
 
