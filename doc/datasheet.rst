@@ -159,8 +159,8 @@ RWL edge to the latched Q, is in section 4.3.
 
 The read of row 0 in the access bench at ss_hot, the slowest corner for read
 access, is plotted below (run C, extracted array). RPH rises at 1 ns, RWL0
-falls and the sense nodes part, SAE fires when the reference node has settled,
-and Q0 (a one) rises 3.47 ns after the RWL edge while Q1 (a zero) stays low.
+falls and the sense nodes part, SAE rises, and Q0 (a one) latches while Q1
+(a zero) stays low. The slower output latches 3.47 ns after the RWL edge.
 
 .. figure:: read_ss_hot.png
 
@@ -463,7 +463,7 @@ CPU time of a clean-clone run              280 CPU minutes in run C, and 307 in 
                                            in signoff/pending.
 Single runs over 15 minutes                pattern, disturb, hold and power, 15.5 to 20.4
                                            minutes each.
-Sense signal five times the first cut's    2.0 to 4.6 times.
+Sense signal five times the first cut's    2.0 to 4.6 times (HABIT design notes, section 5.2).
 Reference node within a tenth of the       10.5 % at ff_hot (11.9 mV against 112.9 mV) in
 smallest signal at SAE                     run C, and about a seventh at one corner crossing.
 =========================================  ===================================================

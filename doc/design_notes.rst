@@ -706,10 +706,13 @@ The nodes that stop the plain operating point of the vpp bench were found
 later in hand runs of its deck at code 0 (scratch copies of the tree of commit
 76565dd), but no cheaper start came of them. At ss_cold they are the 272
 storage nodes: each reaches its cap_cmim through the kit's 55 mohm series
-resistor and has only leakage to hold it, which is far below the rounding of
-the matrix solve, so Newton, gmin stepping and source stepping all fail and
-the transient fallback leaves the nodes near 0.08 V. At tt the write word
-lines start the Newton iteration into an overflow, and a hint on them alone
+resistor and has only leakage to hold it, estimated at about 1e-17 S (not
+measured), far below the rounding of about 4e-15 S that the 18 S branch
+leaves in the matrix solve. Newton, gmin stepping and source stepping all
+fail, and the transient fallback leaves the nodes near 0.08 V. A diagnostic
+1e13 ohm from each storage node to ground, in a scratch copy only, converged
+in 20 iterations. At tt the Newton iteration from the zero start ends in NaN
+at the write word lines, and a hint on them alone
 converges in 99 iterations. Hints did not save time. The .nodeset rows raised
 the fill-in of the factored matrix from about 10,500 to 90,400 entries, so
 99 hinted iterations took 9.5 s against 4.5 s for 685 unhinted ones. Hints that
@@ -860,11 +863,12 @@ VPP droop during writes reads 30.80 mV at ff_hot, against 30.67 mV with
 trtol = 1 and 30.62 mV at reltol 1e-4 (6.7). The disturb bench reads all
 512 bits right at ff_hot in 17.8 CPU minutes, against 34 minutes in run B.
 
-The power bench keeps trtol = 1. At the default trtol its average moved from
-0.7617 mW to 0.7594 mW on the same tree, because the supply currents of the
-edges were taken at fewer points. The hold benches keep it too: hold_cell at
-ff_hot lost 129.9 mV of its one at the default trtol against 126.8 mV with
-trtol = 1, which is within 0.6 mV of a run at reltol 1e-4 (6.6).
+The power bench keeps trtol = 1, because at the default trtol its average
+moved from 0.7617 mW to 0.7594 mW on the same tree; the cause was not looked
+for. The hold benches keep it too, because the held levels moved: hold_cell at
+ff_hot (sample 2) lost 129.9 mV of its one at the default trtol against
+126.8 mV with trtol = 1, the setting that 6.6 compared with reltol 1e-4. The
+whole-macro hold bench was not run at the default trtol.
 
 7. Model, trim and retention
 ============================
