@@ -89,7 +89,7 @@ crossings: $(CROSS_RUNS)
 
 build/crossings/%.log: build
 	@mkdir -p build/crossings
-	signoff sim signoff/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	signoff sim sweeps/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	    --out build/crossings/$* > $@.part 2>&1 && mv $@.part $@
 
 # ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ HABIT crossings of corners
 The locked corners move supply, temperature and all device models together.
 The specification's ranges also allow them to cross, and each block's shortest
 bench was run once at four such crossings, outside CI, by ``make crossings``
-(signoff/crossings.toml, ``signoff sim`` of each bench at each crossing). The
+(sweeps/crossings.toml, ``signoff sim`` of each bench at each crossing). The
 crossings are listed below.
 
 ======================  =======  =====  ====  ======  ===================

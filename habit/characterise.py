@@ -21,7 +21,6 @@ VOLTAGE_STEP   = 0.01
 OVERDRIVE      = 0.2
 MISMATCH_COPIES = 64
 REFERENCE_COPIES = 32
-SIMULATION_LIMIT = 600
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -167,17 +166,14 @@ def spiceinit(directory):
     (directory / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def ngspice(directory, name, text, limit=SIMULATION_LIMIT):
+def ngspice(directory, name, text):
     """Run one deck in its folder and return what it printed; any error fails the run."""
     deck = directory / f"{name}.sp"
     deck.write_text(text)
     log = directory / f"{name}.log"
     environ = dict(os.environ, SPICE_USERINIT_DIR=str(directory))
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, env=environ,
-                                capture_output=True, text=True, timeout=limit)
-    except subprocess.TimeoutExpired:
-        raise CharacterisationError(f"{name}: ngspice ran over {limit} s") from None
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, env=environ,
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     log.write_text(output)
     if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|"

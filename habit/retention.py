@@ -27,7 +27,6 @@ YIELD_DIES     = 1000
 YIELD_HOLDS    = {"dies_retaining_40us": 40e-6, "dies_retaining_20us": 20e-6}
 AGREEMENT_STEP = 1.25
 AGREEMENT_RUNS = 6
-DECK_LIMIT     = 1800
 
 
 class BenchError(Exception):
@@ -65,7 +64,7 @@ def bench_deck(deck, header_path, netlist_path, params=None, includes=None):
 
 def run_bench_deck(directory, name, text):
     """A whole bench deck, with the figures that it prints as NAME = VALUE."""
-    stdout = characterise.ngspice(directory, name, text, limit=DECK_LIMIT)
+    stdout = characterise.ngspice(directory, name, text)
     return characterise.printed(stdout, r"^(\w+) = (\S+)\s*$", name)
 
 

@@ -393,5 +393,6 @@ The repository is laid out as follows.
 | benches/ | ngspice decks, one per bench |
 | habit/ | Python package: the gate netlist writer, bench inputs and states, the overstress count, the netlist reader, the characterisation decks, the cell model, the trim procedure and the retention benches |
 | tests/ | unit tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | habit.toml, habit_array.toml, crossings.toml, the locked limits and the pending list |
+| signoff/ | habit.toml, habit_array.toml, the locked limits and the pending list |
+| sweeps/ | crossings.toml, the corner crossings that `make crossings` runs outside CI |
 | doc/ | datasheet and its plots (doc/plots.py writes them), design review, design notes, corner crossings, the layout picture |
