@@ -13,7 +13,7 @@ PACKAGES := numpy scipy pytest matplotlib
 export TMPDIR ?= /tmp
 
 BENCHES := pattern access column hold_cell hold vpp loop vpp_start power soa \
-           disturb sense_trip decoder rowdrv wdrv ctrl logic agreement yield
+           disturb sense_trip decoder rowdrv wdrv ctrl logic agreement yield codes
 
 .PHONY: all build venv test demo signoff pending clean layout crossings flow plots $(BENCHES)
 

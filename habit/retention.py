@@ -125,6 +125,7 @@ def agreement(directory):
     """Worst-cell retention of the nominal model die against a stepped hold_cell deck."""
     model, header, netlist = characterised(directory)
     die = ModelDie(model, nominal=True)
+    report_trim(trim.trim(die))
     predicted = die.worst_retention(MIDDLE_CODE)
     if not math.isfinite(predicted) or predicted <= 0:
         raise BenchError(f"the model gives no retention at code {MIDDLE_CODE}: {predicted}")
@@ -154,6 +155,15 @@ def agreement(directory):
     figure("retention_error_pct", abs(predicted - measured) / measured * 100)
 
 
+def codes(directory):
+    """Trim table of the nominal model die at the run's corner."""
+    model, _, _ = characterised(directory)
+    result = trim.trim(ModelDie(model, nominal=True))
+    note("codes come from the model: nominal die, worst of 256 cells for each data value")
+    report_trim(result)
+    figure("code", result.code)
+
+
 def yield_(directory):
     """Model dies trimmed one by one, counted by the worst cell at the picked code."""
     model, _, _ = characterised(directory)
@@ -175,7 +185,7 @@ def yield_(directory):
     figure("worst_die_retention_us", min(worst) * 1e6)
 
 
-BENCHES = {"hold": hold, "agreement": agreement, "yield": yield_}
+BENCHES = {"hold": hold, "agreement": agreement, "yield": yield_, "codes": codes}
 
 
 def main(argv=None):
