@@ -15,8 +15,13 @@ the level against read word-line coupling.
 
 The write word line (WWL) idles at the boosted level VPP and falls to VBB
 (-0.3 V) to write. VPP comes from an on-macro regulator with a 3-bit trim
-code, and the code balances the leakage of stored ones against that of stored
-zeros. Each column is read by a clamped current sense amplifier that compares
+code. A higher code turns the write device further off, so a stored zero
+keeps its level longer. In the model runs of section 5.2 the zeros set the
+retention at every code and corner, and the ones hold through the longest hold
+of the trim procedure from the middle code up. At ff_hot the retention still
+rises at the top code, so every die picks code 7. At tt and ss_hot it peaks
+inside the range (code 5 at tt) or is flat within 1 % from code 3 up (ss_hot).
+Each column is read by a clamped current sense amplifier that compares
 the cell current with a reference column. The reference column's cells are
 four data cells wide and feed an eighth-scale image of a data column, so the
 trip point is half a one at every corner and age.
@@ -279,6 +284,31 @@ At ff_hot the zeros set the retention at every code. Both data values hold
 longer as the code rises, because a higher VPP turns the write device further
 off. The retention has no peak inside the code range, so the trim picks the
 highest code, as it did on every die of the yield bench (section 5.3).
+
+At lower temperatures the zeros' retention has a peak inside the range. The
+table below gives the nominal model die at tt and ss_hot, from ``make codes``
+at each corner on commit 0d5cf48 (model, characterised at that corner). The
+ones held through 0.1 s at every code at both corners.
+
+====  ===============  ===============  ================
+Code  Zeros, tt (us)   Zeros, ss_hot    Picked
+                       (us)
+====  ===============  ===============  ================
+0     5341             9795
+1     13927            10856
+2     31379            11399
+3     55109            11585
+4     69548            11648
+5     74295            11648            tt and ss_hot
+6     72359            11648
+7     66847            11585
+====  ===============  ===============  ================
+
+Above code 5 the zeros lose retention again at tt, because the characterised
+leakage into a held zero is smallest at code 5 and grows above it (66 fA at
+code 5 against 76 fA at code 7, storage node at 0.33 V). Which device term
+grows was not separated. At ss_hot codes 3 to 7 lie within the procedure's
+two resolution steps, and the middle of that run, code 5, is picked.
 
 .. figure:: retention_ff_hot.png
 
