@@ -49,7 +49,9 @@ build/habit_ctrl.spice: build/habit_ctrl.json habit/netlist.py | venv
 build/stimulus/%.inc: habit/stimulus.py | venv
 	$(PYTHON) -m habit.stimulus $* -o $@
 
-build/state/%_state.inc: habit/state.py habit/cells.py cells/habit_sense.spice cells/habit_vpp_ota.spice cells/habit_vpp_stage.spice | venv
+build/state/%_state.inc: habit/state.py habit/cells.py cells/habit_sense.spice cells/habit_sense_bias.spice \
+                          cells/habit_sense_column.spice cells/habit_sense_front.spice \
+                          cells/habit_vpp_ota.spice cells/habit_vpp_stage.spice | venv
 	$(PYTHON) -m habit.state $* -o $@
 
 # ------------------------------------------------------------------------------

@@ -49,6 +49,11 @@ VA3   a3    0  0
 * ------------------------------------------------------------------------------
 * Macro slice
 * ------------------------------------------------------------------------------
+* The extracted array is whole. Columns 0 to 4, column 15 beside the reference
+* and the reference keep their own sense and write columns. Columns 5 to 14 only
+* load the word lines: their read and write bitlines are tied at the array's
+* ports and share one sense column and one write column with m=10, whose ten
+* copies take one mismatch draw and drive ten outputs' load.
 
 XVPP  vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
 
@@ -63,37 +68,42 @@ XROW  rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vpp vbb vrd vdd 0 habit_rowdrv
 
-XWD   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr
-+ vrd vdd 0 habit_wdrv
+XEN    0 deni denb vdd 0 habit_wdrv_enable
+XC0    0 deni denb wbl0    vrd vdd 0 habit_wdrv_col
+XC1    0 deni denb wbl1    vrd vdd 0 habit_wdrv_col
+XC2    0 deni denb wbl2    vrd vdd 0 habit_wdrv_col
+XC3    0 deni denb wbl3    vrd vdd 0 habit_wdrv_col
+XC4    0 deni denb wbl4    vrd vdd 0 habit_wdrv_col
+XCLOAD 0 deni denb wblload vrd vdd 0 habit_wdrv_col m=10
+XC15   0 deni denb wbl15   vrd vdd 0 habit_wdrv_col
+XCR    0 deni denb wblr    vrd vdd 0 habit_wdrv_col
 
 XARR  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr
-+ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblr
++ wbl0 wbl1 wbl2 wbl3 wbl4 wblload wblload wblload wblload wblload wblload wblload wblload wblload
++ wblload wbl15 wblr
++ rbl0 rbl1 rbl2 rbl3 rbl4 rblload rblload rblload rblload rblload rblload rblload rblload
++ rblload rblload rbl15 rblr
 + vdd 0 habit_array
 
-XSEN  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblr
-+ rph q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ vrd vdd vdd18 0 habit_sense
+XBIAS  rph rblr sr rphd rphdb vl cen vclamp vbn sae vrd vdd vdd18 0 habit_sense_bias
+XS0    rbl0    sr rphd rphdb vl cen vclamp vbn sae vrd q0    vdd 0 habit_sense_column
+XS1    rbl1    sr rphd rphdb vl cen vclamp vbn sae vrd q1    vdd 0 habit_sense_column
+XS2    rbl2    sr rphd rphdb vl cen vclamp vbn sae vrd q2    vdd 0 habit_sense_column
+XS3    rbl3    sr rphd rphdb vl cen vclamp vbn sae vrd q3    vdd 0 habit_sense_column
+XS4    rbl4    sr rphd rphdb vl cen vclamp vbn sae vrd q4    vdd 0 habit_sense_column
+XSLOAD rblload sr rphd rphdb vl cen vclamp vbn sae vrd qload vdd 0 habit_sense_column m=10
+XS15   rbl15   sr rphd rphdb vl cen vclamp vbn sae vrd q15   vdd 0 habit_sense_column
 
 * output loads
-CQ0   q0 0 10f
-CQ1   q1 0 10f
-CQ2   q2 0 10f
-CQ3   q3 0 10f
-CQ4   q4 0 10f
-CQ5   q5 0 10f
-CQ6   q6 0 10f
-CQ7   q7 0 10f
-CQ8   q8 0 10f
-CQ9   q9 0 10f
-CQ10  q10 0 10f
-CQ11  q11 0 10f
-CQ12  q12 0 10f
-CQ13  q13 0 10f
-CQ14  q14 0 10f
-CQ15  q15 0 10f
+CQ0    q0    0 10f
+CQ1    q1    0 10f
+CQ2    q2    0 10f
+CQ3    q3    0 10f
+CQ4    q4    0 10f
+* the ten outputs of the loading columns
+CQLOAD qload 0 100f
+CQ15   q15   0 10f
 
 * ------------------------------------------------------------------------------
 * Numerics
@@ -108,14 +118,14 @@ CQ15  q15 0 10f
 .control
 set num_threads=1
 let vhalf = 0.5*vsup
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rwl0) v(vrd)
-+ v(rph) v(xsen.sae) v(xsen.sr) v(xsen.xs0.sd) v(xsen.xs1.sd)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(qload) v(q15) v(rwl0) v(vrd)
++ v(rph) v(sae) v(sr) v(xs0.sd) v(xs1.sd)
 tran 50p 7n
 
 * read waveform for the datasheet plot, left in the run folder
 set wr_singlescale
 set wr_vecnames
-wrdata read_waveform.dat v(rph) v(rwl0) v(xsen.sae) v(xsen.sr) v(xsen.xs0.sd) v(xsen.xs1.sd) v(q0) v(q1)
+wrdata read_waveform.dat v(rph) v(rwl0) v(sae) v(sr) v(xs0.sd) v(xs1.sd) v(q0) v(q1)
 
 meas tran vrd_idle find v(vrd) at=$&tstart
 let rwl_mid  = 0.5*vrd_idle
@@ -129,7 +139,7 @@ meas tran trwl10 when v(rwl0)=$&rwl_low  fall=1
 * switches leaves tq at 1 s
 let slowest = 0
 let errors  = 0
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach c 0 1 2 3 4 15
   set edge = rise
   let expect = 1
   if ($c eq 1) | ($c eq 3)
@@ -142,6 +152,13 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let errors  = errors + (expect gt 0.5)*(qend lt 0.8*vsup) + (expect lt 0.5)*(qend gt 0.2*vsup)
   let slowest = max(slowest, tq)
 end
+
+* the loading output rises and counts for its ten columns
+let tq = 1
+meas tran tq when v(qload)=$&vhalf rise=1
+meas tran qend find v(qload) at=6.9e-9
+let errors  = errors + 10*(qend lt 0.8*vsup)
+let slowest = max(slowest, tq)
 
 let tread_ns    = (slowest - trwl)*1e9
 let rwl_fall_ns = (trwl10 - trwl90)*1e9

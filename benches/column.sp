@@ -81,6 +81,12 @@ RWS15 wsel15 0 1k
 * Zero-volt sources on four data bitlines and the reference bitline measure the
 * current that each clamp takes from its column. The write drivers are idle, so
 * every write bitline sits at their park level.
+*
+* The extracted array is whole. Columns 0 to 4, column 15 beside the reference
+* and the reference keep their own sense and write columns. Columns 5 to 14 only
+* load the word lines: their read and write bitlines are tied at the array's
+* ports and share one sense column and one write column with m=10, whose ten
+* copies take one mismatch draw.
 
 XVPP  vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
 
@@ -90,14 +96,22 @@ XROW  rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vpp vbb vrd vdd 0 habit_rowdrv
 
-XWD   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr
-+ vrd vdd 0 habit_wdrv
+XEN    0 deni denb vdd 0 habit_wdrv_enable
+XC0    0 deni denb wbl0    vrd vdd 0 habit_wdrv_col
+XC1    0 deni denb wbl1    vrd vdd 0 habit_wdrv_col
+XC2    0 deni denb wbl2    vrd vdd 0 habit_wdrv_col
+XC3    0 deni denb wbl3    vrd vdd 0 habit_wdrv_col
+XC4    0 deni denb wbl4    vrd vdd 0 habit_wdrv_col
+XCLOAD 0 deni denb wblload vrd vdd 0 habit_wdrv_col m=10
+XC15   0 deni denb wbl15   vrd vdd 0 habit_wdrv_col
+XCR    0 deni denb wblr    vrd vdd 0 habit_wdrv_col
 
 XARR  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr
-+ rbl0a rbl1a rbl2a rbl3a rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblra
++ wbl0 wbl1 wbl2 wbl3 wbl4 wblload wblload wblload wblload wblload wblload wblload wblload wblload
++ wblload wbl15 wblr
++ rbl0a rbl1a rbl2a rbl3a rbl4 rblload rblload rblload rblload rblload rblload rblload rblload
++ rblload rblload rbl15 rblra
 + vdd 0 habit_array
 
 VM0   rbl0  rbl0a 0
@@ -106,9 +120,14 @@ VM2   rbl2  rbl2a 0
 VM3   rbl3  rbl3a 0
 VMR   rblr  rblra 0
 
-XSEN  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblr
-+ rph q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ vrd vdd vdd18 0 habit_sense
+XBIAS  rph rblr sr rphd rphdb vl cen vclamp vbn sae vrd vdd vdd18 0 habit_sense_bias
+XS0    rbl0    sr rphd rphdb vl cen vclamp vbn sae vrd q0    vdd 0 habit_sense_column
+XS1    rbl1    sr rphd rphdb vl cen vclamp vbn sae vrd q1    vdd 0 habit_sense_column
+XS2    rbl2    sr rphd rphdb vl cen vclamp vbn sae vrd q2    vdd 0 habit_sense_column
+XS3    rbl3    sr rphd rphdb vl cen vclamp vbn sae vrd q3    vdd 0 habit_sense_column
+XS4    rbl4    sr rphd rphdb vl cen vclamp vbn sae vrd q4    vdd 0 habit_sense_column
+XSLOAD rblload sr rphd rphdb vl cen vclamp vbn sae vrd qload vdd 0 habit_sense_column m=10
+XS15   rbl15   sr rphd rphdb vl cen vclamp vbn sae vrd q15   vdd 0 habit_sense_column
 
 * output loads
 CQ0   q0 0 10f
@@ -131,10 +150,10 @@ set num_threads=1
 let vhalf = 0.5*vsup
 save v(q0) v(q1) v(q2) v(q3) v(rwl1) v(rwl8) v(rwl15)
 + v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rblr) v(vrd)
-+ v(xsen.sae) v(xsen.vclamp) v(xsen.sr)
-+ v(xsen.xs0.sd) v(xsen.xs1.sd) v(xsen.xs2.sd) v(xsen.xs3.sd)
-+ v(xsen.xs0.xla.ap) v(xsen.xs0.xla.an) v(xsen.xs1.xla.ap) v(xsen.xs1.xla.an)
-+ v(xsen.xs2.xla.ap) v(xsen.xs2.xla.an) v(xsen.xs3.xla.ap) v(xsen.xs3.xla.an)
++ v(sae) v(vclamp) v(sr)
++ v(xs0.sd) v(xs1.sd) v(xs2.sd) v(xs3.sd)
++ v(xs0.xla.ap) v(xs0.xla.an) v(xs1.xla.ap) v(xs1.xla.an)
++ v(xs2.xla.ap) v(xs2.xla.an) v(xs3.xla.ap) v(xs3.xla.an)
 + i(vm0) i(vm1) i(vm2) i(vm3) i(vmr)
 tran 200p 8n
 
@@ -143,14 +162,14 @@ let worst_mv = 1e6
 let worst_latch_mv = 1e6
 let errors = 0
 
-meas tran tsae when v(xsen.sae)=$&vhalf rise=1
+meas tran tsae when v(sae)=$&vhalf rise=1
 let tdone = tsae + 2e-9
 let tsettle = tstart + 4.9e-9
 meas tran iref find i(vmr) at=tsae
-meas tran sr find v(xsen.sr) at=tsae
-meas tran sr_end find v(xsen.sr) at=tsettle
+meas tran sr_sae find v(sr) at=tsae
+meas tran sr_end find v(sr) at=tsettle
 let trip = iref/8
-let sr_settle_mv = abs(sr_end - sr)*1e3
+let sr_settle_mv = abs(sr_end - sr_sae)*1e3
 
 * cases in column order; expect is the bit that the column holds in row 0
 let column = 0
@@ -159,12 +178,12 @@ foreach case one_among_zeros zero_among_ones solid_ones solid_zeros
   let sign = 2*expect - 1
   set c = "$&column"
   meas tran icell find i(vm{$c}) at=tsae
-  meas tran sd find v(xsen.xs{$c}.sd) at=tsae
-  meas tran ap find v(xsen.xs{$c}.xla.ap) at=tsae
-  meas tran an find v(xsen.xs{$c}.xla.an) at=tsae
+  meas tran sd find v(xs{$c}.sd) at=tsae
+  meas tran ap find v(xs{$c}.xla.ap) at=tsae
+  meas tran an find v(xs{$c}.xla.an) at=tsae
   meas tran qend find v(q{$c}) at=tdone
   let margin_ua = sign*(icell - trip)*1e6
-  let sense_mv = sign*(sr - sd)*1e3
+  let sense_mv = sign*(sr_sae - sd)*1e3
   let latch_mv = sign*(ap - an)*1e3
   let wrong = (expect gt 0.5)*(qend lt 0.8*vsup) + (expect lt 0.5)*(qend gt 0.2*vsup)
   let errors = errors + wrong
@@ -178,18 +197,18 @@ foreach case one_among_zeros zero_among_ones solid_ones solid_zeros
 end
 
 * bias levels at the first decision
-meas tran tsae0 when v(xsen.sae)=$&vhalf rise=1
+meas tran tsae0 when v(sae)=$&vhalf rise=1
 let tdroop = tstart + 0.5e-9
 meas tran vrd_at find v(vrd) at=tsae0
-meas tran vcl_at find v(xsen.vclamp) at=tsae0
+meas tran vcl_at find v(vclamp) at=tsae0
 meas tran rbl1_at find v(rbl1) at=tsae0
 meas tran rbl2_at find v(rbl2) at=tsae0
 meas tran rbl3_at find v(rbl3) at=tsae0
-meas tran sd2_at find v(xsen.xs2.sd) at=tsae0
+meas tran sd2_at find v(xs2.sd) at=tsae0
 meas tran rwl1_min min v(rwl1) from=$&tdroop to=tsae0
 meas tran rwl8_min min v(rwl8) from=$&tdroop to=tsae0
 meas tran rwl15_min min v(rwl15) from=$&tdroop to=tsae0
-meas tran sd_high max v(xsen.xs3.sd)
+meas tran sd_high max v(xs3.sd)
 
 let vclamp_over_vrd_mv = (vcl_at - vrd_at)*1e3
 let zero_rbl_mv        = (max(rbl1_at, rbl3_at) - vrd_at)*1e3

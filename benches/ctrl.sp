@@ -3,6 +3,9 @@ HABIT control logic phases, DEN hold and glitches
 * ctrl.sp  control logic phases, DEN hold and glitches
 * ==============================================================================
 
+.include cells/habit_sense.spice
+.include cells/habit_wdrv.spice
+
 .csparam vsup = {vdd}
 
 * ------------------------------------------------------------------------------

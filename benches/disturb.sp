@@ -8,6 +8,8 @@ HABIT read disturb, solid ones with one zero and the inverse
 * columns, which is the case that can turn the lone zero into a one.
 
 .include cells/habit_vpp.spice
+.include cells/habit_sense.spice
+.include cells/habit_wdrv.spice
 .include cells/habit_macro.spice
 .include build/stimulus/disturb.inc
 .include build/state/disturb_state.inc

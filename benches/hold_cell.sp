@@ -60,6 +60,12 @@ RRPH  rphs  rph  200
 * ------------------------------------------------------------------------------
 * Zero-volt sources on the two bitlines under test and the reference bitline
 * measure the current that each clamp takes from its column.
+*
+* The extracted array is whole. Columns 0 to 2, column 15 beside the reference
+* and the reference keep their own sense and write columns. Columns 3 to 14 hold
+* ones and only load the word lines: their read and write bitlines are tied at
+* the array's ports and share one sense column and one write column with m=12,
+* whose twelve copies take one mismatch draw.
 
 XVPP  vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
 
@@ -74,23 +80,32 @@ XROW  rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vpp vbb vrd vdd 0 habit_rowdrv
 
-XWD   d0 d1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd den
-+ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr
-+ vrd vdd 0 habit_wdrv
+XEN    den deni denb vdd 0 habit_wdrv_enable
+XC0    d0  deni denb wbl0    vrd vdd 0 habit_wdrv_col
+XC1    d1  deni denb wbl1    vrd vdd 0 habit_wdrv_col
+XC2    vdd deni denb wbl2    vrd vdd 0 habit_wdrv_col
+XCLOAD vdd deni denb wblload vrd vdd 0 habit_wdrv_col m=12
+XC15   vdd deni denb wbl15   vrd vdd 0 habit_wdrv_col
+XCR    vdd deni denb wblr    vrd vdd 0 habit_wdrv_col
 
 XARR  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr
-+ rbl0a rbl1a rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblra
++ wbl0 wbl1 wbl2 wblload wblload wblload wblload wblload wblload wblload wblload wblload wblload
++ wblload wblload wbl15 wblr
++ rbl0a rbl1a rbl2 rblload rblload rblload rblload rblload rblload rblload rblload rblload rblload
++ rblload rblload rbl15 rblra
 + vdd 0 habit_array
 
 VM0   rbl0  rbl0a 0
 VM1   rbl1  rbl1a 0
 VMR   rblr  rblra 0
 
-XSEN  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblr
-+ rph q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ vrd vdd vdd18 0 habit_sense
+XBIAS  rph rblr sr rphd rphdb vl cen vclamp vbn sae vrd vdd vdd18 0 habit_sense_bias
+XS0    rbl0    sr rphd rphdb vl cen vclamp vbn sae vrd q0    vdd 0 habit_sense_column
+XS1    rbl1    sr rphd rphdb vl cen vclamp vbn sae vrd q1    vdd 0 habit_sense_column
+XS2    rbl2    sr rphd rphdb vl cen vclamp vbn sae vrd q2    vdd 0 habit_sense_column
+XSLOAD rblload sr rphd rphdb vl cen vclamp vbn sae vrd qload vdd 0 habit_sense_column m=12
+XS15   rbl15   sr rphd rphdb vl cen vclamp vbn sae vrd q15   vdd 0 habit_sense_column
 
 CQ0   q0 0 10f
 CQ1   q1 0 10f
@@ -130,7 +145,7 @@ RPR   pacer 0  1meg
 .control
 set num_threads=1
 let vhalf = 0.5*vsup
-save v(q0) v(q1) v(rph) v(xsen.sae) v(xsen.sr) v(xsen.xs0.sd) v(xsen.xs1.sd) i(vm0) i(vm1) i(vmr)
+save v(q0) v(q1) v(rph) v(sae) v(sr) v(xs0.sd) v(xs1.sd) i(vm0) i(vm1) i(vmr)
 + v(xarr.xr0_xc0_sn) v(xarr.xr0_xc1_sn) v(xarr.xr0_xcr_sn)
 run
 
@@ -140,13 +155,13 @@ meas tran sn_one_held     find v(xarr.xr0_xc0_sn) when v(rph)=$&vhalf rise=1
 meas tran sn_zero_held    find v(xarr.xr0_xc1_sn) when v(rph)=$&vhalf rise=1
 meas tran sn_ref_held     find v(xarr.xr0_xcr_sn) when v(rph)=$&vhalf rise=1
 
-meas tran tsae   when v(xsen.sae)=$&vhalf rise=last
-meas tran ione   find i(vm0) when v(xsen.sae)=$&vhalf rise=last
-meas tran izero  find i(vm1) when v(xsen.sae)=$&vhalf rise=last
-meas tran iref   find i(vmr) when v(xsen.sae)=$&vhalf rise=last
-meas tran sr     find v(xsen.sr) when v(xsen.sae)=$&vhalf rise=last
-meas tran sdone  find v(xsen.xs0.sd) when v(xsen.sae)=$&vhalf rise=last
-meas tran sdzero find v(xsen.xs1.sd) when v(xsen.sae)=$&vhalf rise=last
+meas tran tsae   when v(sae)=$&vhalf rise=last
+meas tran ione   find i(vm0) when v(sae)=$&vhalf rise=last
+meas tran izero  find i(vm1) when v(sae)=$&vhalf rise=last
+meas tran iref   find i(vmr) when v(sae)=$&vhalf rise=last
+meas tran sr_sae find v(sr) when v(sae)=$&vhalf rise=last
+meas tran sdone  find v(xs0.sd) when v(sae)=$&vhalf rise=last
+meas tran sdzero find v(xs1.sd) when v(sae)=$&vhalf rise=last
 meas tran q0_end find v(q0) when v(rph)=$&vhalf fall=1
 meas tran q1_end find v(q1) when v(rph)=$&vhalf fall=1
 
@@ -154,8 +169,8 @@ let trip           = iref/8
 let one_margin_ua  = (ione - trip)*1e6
 let zero_margin_ua = (trip - izero)*1e6
 let margin_ua      = min(one_margin_ua, zero_margin_ua)
-let one_sense_mv   = (sr - sdone)*1e3
-let zero_sense_mv  = (sdzero - sr)*1e3
+let one_sense_mv   = (sr_sae - sdone)*1e3
+let zero_sense_mv  = (sdzero - sr_sae)*1e3
 let sense_mv       = min(one_sense_mv, zero_sense_mv)
 let errors         = (q0_end lt 0.8*vsup) + (q1_end gt 0.2*vsup)
 let one_loss_mv    = (sn_one_written - sn_one_held)*1e3

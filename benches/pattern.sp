@@ -7,6 +7,8 @@ HABIT checkerboard and inverse through the whole macro
 * end of its cycle; a bit that is not driven to a valid level counts as wrong.
 
 .include cells/habit_vpp.spice
+.include cells/habit_sense.spice
+.include cells/habit_wdrv.spice
 .include cells/habit_macro.spice
 .include build/stimulus/pattern.inc
 .include build/state/pattern_state.inc

@@ -8,6 +8,8 @@ HABIT average power at 100 MHz with alternating writes and reads
 * included.
 
 .include cells/habit_vpp.spice
+.include cells/habit_sense.spice
+.include cells/habit_wdrv.spice
 .include cells/habit_macro.spice
 .include build/stimulus/power.inc
 .include build/state/power_state.inc

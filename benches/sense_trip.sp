@@ -58,6 +58,12 @@ VA3   a3    0  0
 * ------------------------------------------------------------------------------
 * Zero-volt sources on bitline 0 and the reference bitline measure the current
 * that each clamp takes from its column.
+*
+* The extracted array is whole. Columns 0 and 1, column 15 beside the reference
+* and the reference keep their own sense and write columns. Columns 2 to 14 only
+* load the word lines: their read and write bitlines are tied at the array's
+* ports and share one sense column and one write column with m=13, whose
+* thirteen copies take one mismatch draw.
 
 XVPP  vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
 
@@ -72,14 +78,19 @@ XROW  rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vpp vbb vrd vdd 0 habit_rowdrv
 
-XWD   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr
-+ vrd vdd 0 habit_wdrv
+XEN    0 deni denb vdd 0 habit_wdrv_enable
+XC0    0 deni denb wbl0    vrd vdd 0 habit_wdrv_col
+XC1    0 deni denb wbl1    vrd vdd 0 habit_wdrv_col
+XCLOAD 0 deni denb wblload vrd vdd 0 habit_wdrv_col m=13
+XC15   0 deni denb wbl15   vrd vdd 0 habit_wdrv_col
+XCR    0 deni denb wblr    vrd vdd 0 habit_wdrv_col
 
 XARR  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblr
-+ rbl0a rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblra
++ wbl0 wbl1 wblload wblload wblload wblload wblload wblload wblload wblload wblload wblload
++ wblload wblload wblload wbl15 wblr
++ rbl0a rbl1 rblload rblload rblload rblload rblload rblload rblload rblload rblload rblload
++ rblload rblload rblload rbl15 rblra
 + vdd 0 habit_array
 
 VM0   rbl0  rbl0a 0
@@ -88,9 +99,11 @@ VMR   rblr  rblra 0
 * cell stand-in, rising from 8 ns after RPH, when the reference has settled
 IINJ  rbl0a 0  pwl(0 0 {tread+tsettle} 0 {tread+tsettle+tramp} {inject} {tread+tsettle+2*tramp} 0)
 
-XSEN  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblr
-+ rph q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ vrd vdd vdd18 0 habit_sense
+XBIAS  rph rblr sr rphd rphdb vl cen vclamp vbn sae vrd vdd vdd18 0 habit_sense_bias
+XS0    rbl0    sr rphd rphdb vl cen vclamp vbn sae vrd q0    vdd 0 habit_sense_column
+XS1    rbl1    sr rphd rphdb vl cen vclamp vbn sae vrd q1    vdd 0 habit_sense_column
+XSLOAD rblload sr rphd rphdb vl cen vclamp vbn sae vrd qload vdd 0 habit_sense_column m=13
+XS15   rbl15   sr rphd rphdb vl cen vclamp vbn sae vrd q15   vdd 0 habit_sense_column
 
 CQ0   q0 0 10f
 
@@ -111,11 +124,11 @@ CQ0   q0 0 10f
 
 .control
 set num_threads=1
-save v(xsen.xs0.sd) v(xsen.sr) i(vm0) i(vmr)
+save v(xs0.sd) v(sr) i(vm0) i(vmr)
 tran 100p $&tend
 
-meas tran tdown   when v(xsen.xs0.sd)=v(xsen.sr) td=$&tup fall=1
-meas tran tback   when v(xsen.xs0.sd)=v(xsen.sr) td=$&tpeak rise=1
+meas tran tdown   when v(xs0.sd)=v(sr) td=$&tup fall=1
+meas tran tback   when v(xs0.sd)=v(sr) td=$&tpeak rise=1
 meas tran idown   find i(vm0) at=tdown
 meas tran iback   find i(vm0) at=tback
 meas tran irdown  find i(vmr) at=tdown

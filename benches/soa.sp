@@ -4,6 +4,8 @@ HABIT overstress in the idle, write and read states
 * ==============================================================================
 
 .include cells/habit_vpp.spice
+.include cells/habit_sense.spice
+.include cells/habit_wdrv.spice
 .include cells/habit_macro.spice
 .include build/state/soa_state.inc
 

@@ -3,6 +3,8 @@ HABIT write drivers on the array bitlines, two row writes
 * wdrv.sp  write drivers into the array, drive and park
 * ==============================================================================
 
+.include cells/habit_wdrv.spice
+
 .csparam vsup = {vdd}
 
 * ------------------------------------------------------------------------------

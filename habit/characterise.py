@@ -377,13 +377,14 @@ VWWL wwl 0 {vpp[state.MIDDLE_CODE]:.6f}"""]
 def sense_deck(head, netlist, corner, reference_current):
     """Trip point of all sixteen columns against one reference current."""
     trip = reference_current / 8
-    subckts = state.cells.read_cells(ROOT / "cells/habit_sense.spice")
+    subckts = state.sense_cells()
     thermal = state.nodesets([f"v({path}.dt)=0" for path in state.resistor_paths(subckts, "habit_sense", "xsen.")])
     hints = "\n".join(state.sense_hints("") + thermal)
     columns = range(state.COLUMNS)
     lines = [f"""HABIT characterisation, sense trip point of sixteen columns
 {head}
 .include {netlist}
+.include {ROOT / 'cells/habit_sense.spice'}
 VDD   vdd   0 {{vdd}}
 VDD18 vdd18 0 {{vdd18}}
 VRDS  vrds  0 {{vrd}}

@@ -69,6 +69,14 @@ class Bench:
     outputs:   list
     code:      int = MIDDLE_CODE
     decoder:   bool = True
+    kept:      tuple = ()
+
+
+LOAD = "load"
+
+# Slices keep the sense and write columns under test, their neighbours and
+# column 15 beside the reference. The other columns share one of each with m.
+READ_KEPT = (0, 1, 2, 3, 4, 15)
 
 
 def checkerboard_outputs():
@@ -83,11 +91,11 @@ def checkerboard_levels():
 # happen counts as an error. Cells start opposite to the first value written,
 # so a write that does not happen shows.
 BENCHES = {
-    "column":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12, decoder=False),
-    "sense_trip": Bench("", grid(lambda row, column: ZERO), ONE, [0] * 16),
-    "access":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12),
+    "column":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12, decoder=False, kept=READ_KEPT),
+    "sense_trip": Bench("", grid(lambda row, column: ZERO), ONE, [0] * 16, kept=(0, 1, 15)),
+    "access":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12, kept=READ_KEPT),
     "hold_cell":  Bench("", grid(lambda row, column: {(0, 0): ZERO, (0, 1): ONE}.get((row, column), ONE)),
-                        ONE, [0, 1] + [0] * 14),
+                        ONE, [0, 1] + [0] * 14, kept=(0, 1, 2, 15)),
     "pattern":    Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
     "power":      Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
     "hold":       Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
@@ -96,6 +104,37 @@ BENCHES = {
     "soa":        Bench("xmac.", grid(lambda row, column: HIGH if checkerboard_bit(row, column) else LOW),
                         HIGH, [0] * 16, code=7),
 }
+
+
+# ------------------------------------------------------------------------------
+# Periphery paths
+# ------------------------------------------------------------------------------
+
+def column_groups(kept=()):
+    """Sense and write column instances as (name, columns).
+
+    With no kept columns the deck holds the whole sense and write blocks. A
+    slice holds the kept columns by number and the rest as one instance, named
+    load, whose copies all see the same bitline.
+    """
+    if not kept:
+        return [(str(column), [column]) for column in range(COLUMNS)]
+    if any(column not in range(COLUMNS) for column in kept) or len(set(kept)) != len(kept):
+        raise StateError(f"kept columns {list(kept)} are not distinct columns of 0 to {COLUMNS - 1}")
+    loading = [column for column in range(COLUMNS) if column not in kept]
+    groups = [(str(column), [column]) for column in sorted(kept)]
+    if loading:
+        groups.append((LOAD, loading))
+    return groups
+
+
+def sense_root(prefix, kept=()):
+    """Path of the nets that habit_sense shares between its parts."""
+    return prefix if kept else f"{prefix}xsen."
+
+
+def write_root(prefix, kept=()):
+    return prefix if kept else f"{prefix}xwd."
 
 
 # ------------------------------------------------------------------------------
@@ -127,16 +166,19 @@ def cell_lines(prefix, levels, reference):
     return [".ic " + " ".join(group) for group in chunks(words)]
 
 
-def output_lines(prefix, bits):
+def output_lines(prefix, bits, kept=()):
     if len(bits) != COLUMNS or any(bit not in (0, 1) for bit in bits):
         raise StateError("the outputs need 16 bits of 0 or 1")
+    root = sense_root(prefix, kept)
     words = []
-    for column, bit in enumerate(bits):
-        level, complement = (HIGH, LOW) if bit else (LOW, HIGH)
-        words.append(f"v(q{column})={level}")
-        words.append(f"v({prefix}xsen.xs{column}.xla.qi)={level}")
-        words.append(f"v({prefix}xsen.xs{column}.xla.qb)={complement}")
-        words.append(f"v({prefix}xsen.xs{column}.xla.qx)={complement}")
+    for name, columns in column_groups(kept):
+        if len({bits[column] for column in columns}) != 1:
+            raise StateError(f"columns {columns} share one sense column but start at different outputs")
+        level, complement = (HIGH, LOW) if bits[columns[0]] else (LOW, HIGH)
+        words.append(f"v(q{name})={level}")
+        words.append(f"v({root}xs{name}.xla.qi)={level}")
+        words.append(f"v({root}xs{name}.xla.qb)={complement}")
+        words.append(f"v({root}xs{name}.xla.qx)={complement}")
     return [".ic " + " ".join(group) for group in chunks(words)]
 
 
@@ -163,13 +205,15 @@ def row_hints(prefix, code):
     return lines
 
 
-def write_hints(prefix):
+def write_hints(prefix, kept=()):
     """Write drivers disabled, both output gates off, every write bitline parked at VRD."""
-    words = [f"v({prefix}xwd.denb)={HIGH}", f"v({prefix}xwd.deni)={LOW}"]
-    for column in [str(index) for index in range(COLUMNS)] + ["r"]:
-        base = f"{prefix}xwd.xc{column}."
+    root = write_root(prefix, kept)
+    names = [name for name, _ in column_groups(kept)]
+    words = [f"v({root}denb)={HIGH}", f"v({root}deni)={LOW}"]
+    for name in names + ["r"]:
+        base = f"{root}xc{name}."
         words += [f"v({base}pg)={HIGH}", f"v({base}ng)={LOW}", f"v({base}dm)={HIGH}"]
-    words += [f"v({prefix}wbl{column})={{vrd}}" for column in range(COLUMNS)]
+    words += [f"v({prefix}wbl{name})={{vrd}}" for name in names]
     words.append(f"v({prefix}wblr)={{vrd}}")
     return nodesets(words)
 
@@ -237,21 +281,34 @@ def regulator_hints(prefix, code):
     return nodesets(words)
 
 
-def sense_hints(prefix):
+def sense_hints(prefix, kept=()):
     """Sense amplifier idle: timing chain at rest, sense nodes parked at VRD."""
-    base = f"{prefix}xsen."
-    idle = {"d1": HIGH, "d2": LOW, "d3": HIGH, "d4": LOW, "saeb": HIGH, "sae": LOW,
-            "rphb": HIGH, "rphx": HIGH, "rphd": LOW, "rphdb": HIGH, "bda": HIGH,
-            "ce1": LOW, "ce2": HIGH, "cen": LOW, "lg": "{vdd18}", "vl": "{vrd}", "sr": "{vrd}",
-            "rblx": "{vrd}", "vclamp": "{vrd+0.35}", "xcb.1": HIGH}
-    words = [f"v({base}{node})={level}" for node, level in idle.items()]
-    for column in range(COLUMNS):
-        inner = f"{base}xs{column}."
-        words += [f"v({inner}sd)={{vrd}}", f"v({inner}xfe.bs)={LOW}", f"v({inner}xla.pt)={LOW}"]
-        words += [f"v({inner}xla.{node})={HIGH}" for node in ("ap", "an", "xp", "xn", "outp", "outn")]
+    root = sense_root(prefix, kept)
+    bias = f"{root}xbias."
+    shared = {"sae": LOW, "rphd": LOW, "rphdb": HIGH, "cen": LOW, "vl": "{vrd}", "sr": "{vrd}",
+              "vclamp": "{vrd+0.35}"}
+    inner = {"d1": HIGH, "d2": LOW, "d3": HIGH, "d4": LOW, "saeb": HIGH, "rphb": HIGH, "rphx": HIGH,
+             "bda": HIGH, "ce1": LOW, "ce2": HIGH, "lg": "{vdd18}", "rblx": "{vrd}", "xcb.1": HIGH}
+    words = [f"v({root}{node})={level}" for node, level in shared.items()]
+    words += [f"v({bias}{node})={level}" for node, level in inner.items()]
+    for name, _ in column_groups(kept):
+        column = f"{root}xs{name}."
+        words += [f"v({column}sd)={{vrd}}", f"v({column}xfe.bs)={LOW}", f"v({column}xla.pt)={LOW}"]
+        words += [f"v({column}xla.{node})={HIGH}" for node in ("ap", "an", "xp", "xn", "outp", "outn")]
     for front in ("xfr1", "xfr2", "xfr3", "xfr4", "xfx1", "xfx2", "xfx3", "xfx4"):
-        words.append(f"v({base}{front}.bs)={LOW}")
+        words.append(f"v({bias}{front}.bs)={LOW}")
     return nodesets(words)
+
+
+SENSE_FILES = ("habit_sense", "habit_sense_bias", "habit_sense_column", "habit_sense_front")
+
+
+def sense_cells():
+    """Every subcircuit of the sense amplifier, keyed by lower-case name."""
+    subckts = {}
+    for name in SENSE_FILES:
+        subckts.update(cells.read_cells(CELLS / f"{name}.spice"))
+    return subckts
 
 
 def resistor_paths(subckts, name, path):
@@ -267,17 +324,22 @@ def resistor_paths(subckts, name, path):
     return found
 
 
-def thermal_hints(prefix):
+def thermal_hints(prefix, kept=()):
     """Thermal node of every rppd in the sense amplifier and the regulator.
 
     The kit's rppd has a thermal node that only a tiny conductance holds; from
     a zero start the operating point then needs gmin stepping, which cost
     several times the read transient.
     """
-    subckts = {}
-    for name in ("habit_sense", "habit_vpp_ota", "habit_vpp_stage"):
+    subckts = sense_cells()
+    for name in ("habit_vpp_ota", "habit_vpp_stage"):
         subckts.update(cells.read_cells(CELLS / f"{name}.spice"))
-    paths = resistor_paths(subckts, "habit_sense", f"{prefix}xsen.")
+    if kept:
+        paths = resistor_paths(subckts, "habit_sense_bias", f"{prefix}xbias.")
+        for name, _ in column_groups(kept):
+            paths += resistor_paths(subckts, "habit_sense_column", f"{prefix}xs{name}.")
+    else:
+        paths = resistor_paths(subckts, "habit_sense", f"{prefix}xsen.")
     paths += resistor_paths(subckts, "habit_vpp_ota", f"{prefix}xvpp.xota.")
     paths += resistor_paths(subckts, "habit_vpp_stage", f"{prefix}xvpp.xstage.")
     return nodesets([f"v({path}.dt)=0" for path in paths])
@@ -302,7 +364,7 @@ def deck_lines(name, code=None):
     ]
     lines += cell_lines(bench.prefix, bench.levels, bench.reference)
     lines += ["", "* outputs and output latches"]
-    lines += output_lines(bench.prefix, bench.outputs)
+    lines += output_lines(bench.prefix, bench.outputs, bench.kept)
     if bench.prefix:
         lines += ["", "* control logic in reset"]
         lines += control_hints(bench.prefix)
@@ -310,12 +372,12 @@ def deck_lines(name, code=None):
     if bench.decoder:
         lines += decoder_hints(bench.prefix)
     lines += row_hints(bench.prefix, bench.code)
-    lines += write_hints(bench.prefix)
-    lines += sense_hints(bench.prefix)
+    lines += write_hints(bench.prefix, bench.kept)
+    lines += sense_hints(bench.prefix, bench.kept)
     lines += ["", f"* regulator settled at trim code {bench.code}"]
     lines += regulator_hints(bench.prefix, bench.code)
     lines += ["", "* thermal nodes of the resistors"]
-    lines += thermal_hints(bench.prefix)
+    lines += thermal_hints(bench.prefix, bench.kept)
     return "\n".join(lines) + "\n"
 
 

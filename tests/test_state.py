@@ -36,7 +36,8 @@ def test_macro_uses_flat_names_of_the_extracted_array():
 def test_outputs_start_opposite_to_the_first_read():
     text = state.deck_lines("access")
     assert "v(q1)={vdd}" in text and "v(q0)=0" in text
-    assert "v(xsen.xs1.xla.qx)=0" in text
+    assert "v(xs1.xla.qx)=0" in text
+    assert "v(xmac.xsen.xs0.xla.qx)=0" in state.deck_lines("pattern")
 
 
 def test_regulator_hints_follow_the_code():
@@ -78,8 +79,41 @@ def test_column_data_cases():
 
 def test_every_resistor_thermal_node_is_hinted():
     text = state.deck_lines("column")
-    assert "xsen.xs0.xfe" in text and ".dt)=0" in text
+    assert "v(xs0.xfe.xrs.dt)=0" in text and "v(xsload.xla.xrap.dt)=0" in text
+    assert "v(xbias.xfx4.xrl.dt)=0" in text and "v(xbias.xri.dt)=0" in text
     assert "xvpp.xota." in text
+    whole = state.deck_lines("pattern")
+    assert "v(xmac.xsen.xs15.xfe.xrl.dt)=0" in whole and "v(xmac.xsen.xbias.xfr1.xrs.dt)=0" in whole
+    assert len(re.findall(r"\.dt\)=0", whole)) == 16 * 4 + 8 * 2 + 2 + len(re.findall(r"xvpp\.[^)]*\.dt\)=0", whole))
+
+
+def test_slices_keep_the_columns_under_test_and_load_the_rest_once():
+    assert state.column_groups((0, 1, 15)) == [("0", [0]), ("1", [1]), ("15", [15]),
+                                               ("load", list(range(2, 15)))]
+    assert state.column_groups() == [(str(column), [column]) for column in range(16)]
+    text = state.deck_lines("hold_cell")
+    assert "v(xs2.sd)={vrd}" in text and "v(xs3.sd)" not in text
+    assert "v(xsload.sd)={vrd}" in text and "v(wblload)={vrd}" in text
+    assert "v(xcload.pg)={vdd}" in text and "v(xcr.pg)={vdd}" in text
+    assert "v(sae)=0" in text and "v(xbias.saeb)={vdd}" in text
+
+
+def test_whole_blocks_keep_their_paths():
+    text = state.deck_lines("pattern")
+    assert "v(xmac.xsen.sae)=0" in text and "v(xmac.xsen.xbias.lg)={vdd18}" in text
+    assert "v(xmac.xwd.xc15.pg)={vdd}" in text and "v(xmac.xwd.denb)={vdd}" in text
+    assert "load" not in text
+
+
+@pytest.mark.parametrize("kept", [(0, 16), (3, 3)])
+def test_kept_columns_must_be_distinct_columns(kept):
+    with pytest.raises(StateError):
+        state.column_groups(kept)
+
+
+def test_loading_columns_must_start_alike():
+    with pytest.raises(StateError):
+        state.output_lines("", [0] * 8 + [1] * 8, (0, 1))
 
 
 @pytest.mark.parametrize("levels", [[["0"] * 16] * 15, [["0"] * 15] * 16])
