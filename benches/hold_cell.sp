@@ -113,10 +113,12 @@ CQ1   q1 0 10f
 * ------------------------------------------------------------------------------
 * Numerics
 * ------------------------------------------------------------------------------
-* The run has no step limit. Each corner of a pacing train is a time point, so
-* the write, the release of the bitlines and the read are taken in steps of
-* under half the pace, and the hold between them at whatever step the
-* truncation error allows. The trains drive nothing of the macro.
+* Each corner of a pacing train is a time point, so the write, the release of
+* the bitlines and the read are taken in steps of under half the pace. The
+* hold between them is taken in steps of at most a twentieth of its length.
+* With no limit there, ngspice crossed a 20 us hold in 18 steps of up to
+* 4.7 us and left the held levels 1 to 2 mV off, by amounts that moved with
+* the step sequence. The trains drive nothing of the macro.
 
 .options klu reltol=1e-3 trtol=1
 
@@ -140,7 +142,7 @@ RPR   pacer 0  1meg
 * are taken at the RPH edges, and the currents and sense nodes at the SAE
 * edge, for the same reason.
 
-.tran 1n {tread + 6n} 0 {tread + 6n}
+.tran 1n {tread + 6n} 0 {thold/20}
 
 .control
 set num_threads=1
