@@ -777,7 +777,10 @@ the write, the release of the bitlines and the reads. ngspice cuts the step
 after each such point to a tenth of the spacing, so the steps there stay under
 0.4 of the spacing. Without pacing, hold_cell at ff_hot wrote its zero 8.6 mV
 low and read the sense signal 0.7 mV high; with it, every figure is within
-0.6 mV and 0.01 uA of a run at reltol = 1e-4 with 20 ps pacing.
+0.6 mV and 0.01 uA of a run at reltol = 1e-4 with 20 ps pacing. Both of those
+runs crossed the hold itself in steps of up to 4.7 us and shared an error of
+about 1 mV in the held levels, which hold_cell now avoids with a bounded step
+in the hold (6.11).
 
 6.7 Pattern bench at a tighter setting
 --------------------------------------
@@ -869,6 +872,241 @@ for. The hold benches keep it too, because the held levels moved: hold_cell at
 ff_hot (sample 2) lost 129.9 mV of its one at the default trtol against
 126.8 mV with trtol = 1, the setting that 6.6 compared with reltol 1e-4. The
 whole-macro hold bench was not run at the default trtol.
+
+6.11 Slice benches with fewer periphery instances
+-------------------------------------------------
+
+The column, access, sense_trip and hold_cell benches held the whole periphery
+beside the extracted array, although most of its columns only load the word
+lines. The sense amplifier is now habit_sense_bias (clamp replica and its
+capacitor, preamplifier tail mirror, the eight reference front ends, load rail
+switch, RPH delays and the SAE and CEN timing) and sixteen habit_sense_column,
+and the write drivers are habit_wdrv_enable and seventeen habit_wdrv_col, with
+exactly the devices and nets they had. habit_sense_front is a cell of its own,
+because the data column and the shared part both hold it. These leaves are
+the listed cells, and habit_sense and habit_wdrv are parents that the decks
+include, as habit_vpp is. SAE, VCLAMP and SR stay nets of habit_sense itself
+and the columns keep their names, so the whole-macro probes keep their paths.
+
+Each slice deck keeps the columns under test, their neighbours, column 15
+beside the reference and the reference column, each with its own sense and
+write column. The other columns share one habit_sense_column and one
+habit_wdrv_col with m set to their number, on their read and write bitlines
+tied together at the array's ports. The extracted array, the row drivers, the
+regulator and the shared part stay whole. An m instance counts once below.
+
+==========  ======================  ========  ==========  =========
+Bench       Own columns             Shared    MOS before  MOS after
+==========  ======================  ========  ==========  =========
+column      0 to 4, 15, reference   5 to 14   1,848       1,452
+access      0 to 4, 15, reference   5 to 14   2,100       1,704
+sense_trip  0, 1, 15, reference     2 to 14   2,100       1,572
+hold_cell   0 to 2, 15, reference   3 to 14   2,100       1,616
+==========  ======================  ========  ==========  =========
+
+ngspice's m was first tried in small decks with the kit's models. Ten
+habit_sense_column instances and one with m=10, from the netlist that signoff
+writes, reach the same operating point to nine digits in the supply currents
+and the bitline level, and their transients differ only by the step control.
+Three details of ngspice 45 shaped the cells.
+
+* An instance's m reaches a subcircuit only through a rewrite of it, and
+  ngspice rewrites only the subcircuits that some instance line calls with m.
+  habit_sense_column with m=4 first stopped with 'Mismatch: 0 formal but 1
+  actual params' at its front end and latch. The kit's cparasitic, which has
+  no m of its own, stayed a single capacitor without a message. The column
+  now calls its latch with m=1.
+* signoff writes habit_sense_front once for each listed cell that holds it,
+  and the rewrite fails in the same way on a subcircuit defined twice.
+  habit_sense_front therefore declares m and hands it to each element itself.
+* In a rewritten subcircuit an element's own m is replaced by the instance's
+  rather than multiplied, so m=2 inside and m=3 outside gave 3. No cell has
+  such an element.
+
+The copies of an m instance share one mismatch draw, which suits loads.
+
+One m=10 latch carries ten devices' charge against the charge tolerance
+(chgtol) of one device, and the step control is tighter wherever the shared
+latch moves. In a deck of ten small transistors against one with m=10, the
+extra points followed chgtol and not abstol. The column deck at tt took 275
+accepted and 97 rejected time points against 224 and 70. A scratch copy with ten separate column instances
+on the tied bitlines gave every figure of the old deck to the last printed
+digit, with the same 224 points, and so did a copy with only the write
+columns under m. The figures that move below therefore move with the step
+sequence. At reltol 1e-3 each moves by less than the largest change that
+reltol 1e-4 makes to a figure of its kind (latch signals 8.8 mV against
+9.7 mV, sense signals 0.35 mV against 0.71 mV, currents 0.011 uA against
+0.015 uA, rwl_droop_mv 0.013 mV against 0.031 mV, sr_settle_mv 0.52 mV
+against 0.66 mV). With both trees at reltol 1e-4 and a 20 ps step limit (the
+setting of 6.1) they agree within 0.85 mV in the latch signals, 0.05 mV in the
+sense signals, 0.0014 uA in the currents and 0.1 mV in sr_settle_mv, and
+rwl_droop_mv and errors are equal. Every row figure holds: errors 0 and
+rwl_droop_mv within 0.013 mV at every corner. At reltol 1e-3 the new decks
+mostly sit nearer the reltol 1e-4 values, as their steps are finer.
+
+The runs below are ``signoff sim -j 1 --samples 0`` on the tree of commit
+25fcd08 (before) and on commits fc03da6 and 234dac2, which differ only in
+hold_cell's step (after). The reltol 1e-4 runs are scratch copies with reltol
+and the step limit changed. Each before and after pair ran at the same time on
+a machine shared with other runs, and the CPU seconds are the user and system
+time of ``signoff sim`` from /usr/bin/time.
+
+The column bench at the five corners, nominal, with the reltol 1e-4 runs at
+tt, ff_hot and fs_hot:
+
+========================  =========  =========  =========  =========  =========  =========  ===========  ===========
+Corner                           tt         tt    tt 1e-4    tt 1e-4     ff_hot     ff_hot  ff_hot 1e-4  ff_hot 1e-4
+Figure                       before      after     before      after     before      after       before        after
+========================  =========  =========  =========  =========  =========  =========  ===========  ===========
+one_among_zeros_ua           19.376    19.3827    19.3843    19.3856    21.1771     21.188      21.1919       21.192
+one_among_zeros_sense_mv    415.515    415.623    414.893    414.929    417.056    417.407      416.346      416.366
+one_among_zeros_latch_mv    551.744    554.942    555.603     555.65    568.482    577.256      578.203       579.05
+zero_among_ones_ua          6.30698     6.3048     6.3059    6.30538    5.10706    5.10561      5.10715       5.1073
+zero_among_ones_sense_mv    154.559    154.665    154.512    154.539    112.941    112.956      112.902      112.898
+zero_among_ones_latch_mv    385.788    387.798    387.465    387.581    265.784    269.885      270.075      270.775
+solid_ones_ua               5.54996     5.5517    5.55412    5.55438    5.90177    5.90248      5.90474      5.90612
+solid_ones_sense_mv         125.586    125.668    125.476    125.502    114.605    114.761      114.459       114.46
+solid_ones_latch_mv         325.042    325.963    325.034    325.011    257.315    260.972      260.359      260.983
+solid_zeros_ua              6.51222    6.51172    6.51149     6.5113    6.46521     6.4669      6.46458      6.46489
+solid_zeros_sense_mv        159.859    159.965    159.886    159.916    138.438    138.467      138.357      138.353
+solid_zeros_latch_mv        398.647     400.74    400.533    400.661    302.587    307.607      308.423      309.217
+errors                            0          0          0          0          0          0            0            0
+sr_settle_mv                 8.0012     7.6888     7.6968     7.6333     11.852     11.366       11.604       11.561
+margin_ua                   5.54996     5.5517    5.55412    5.55438    5.10706    5.10561      5.10715       5.1073
+sense_mv                    125.586    125.668    125.476    125.502    112.941    112.956      112.902      112.898
+latch_mv                    325.042    325.963    325.034    325.011    257.315    260.972      260.359      260.983
+vclamp_over_vrd_mv          344.458    344.462    344.464    344.465    281.004    281.008      281.009       281.01
+zero_rbl_mv                 -3.0722    -3.0671    -3.0702    -3.0693     3.3567     3.3683       3.3507        3.352
+rbl_error_mv               -37.5784   -37.5734   -37.5667    -37.566   -30.3411   -30.3347     -30.3335     -30.3326
+clamp_vds_mv                312.084    312.312    312.469    312.506    377.355    377.681      377.731      377.771
+rwl_droop_mv                  4.205     4.2047     4.2041     4.2041     2.8195     2.8069       2.7885       2.7885
+sd_high_v                   1.16804    1.16804    1.16787    1.16787    1.21231    1.21232        1.212        1.212
+CPU seconds                    23.9       19.5       33.5       28.1       22.7       19.0         36.1         30.4
+========================  =========  =========  =========  =========  =========  =========  ===========  ===========
+
+========================  =========  =========  =========  =========  =========  =========  ===========  ===========
+Corner                       ss_hot     ss_hot    ss_cold    ss_cold     fs_hot     fs_hot  fs_hot 1e-4  fs_hot 1e-4
+Figure                       before      after     before      after     before      after       before        after
+========================  =========  =========  =========  =========  =========  =========  ===========  ===========
+one_among_zeros_ua            9.841    9.84085    11.7525    11.7528    13.5505    13.5559      13.5548      13.5552
+one_among_zeros_sense_mv    268.406    268.483    312.636    312.798    320.124     320.32      319.733       319.78
+one_among_zeros_latch_mv    478.302    478.743     500.02    500.743    511.444    518.682      518.084      518.824
+zero_among_ones_ua          4.56403    4.56299    6.39761     6.3952    4.88181    4.88018      4.88025      4.87988
+zero_among_ones_sense_mv    129.682    129.718    178.637    178.825    123.422    123.426      123.342      123.345
+zero_among_ones_latch_mv     263.76    264.187    395.319    396.235    229.473    232.797      233.036      233.259
+solid_ones_ua               4.39469    4.39509    6.05888    6.06018    4.51431    4.51623      4.51742      4.51752
+solid_ones_sense_mv         119.782    119.895    161.671    161.839    108.132    108.335      108.221      108.273
+solid_ones_latch_mv         279.151    279.158    402.587    402.708    254.393    257.365      256.846      256.952
+solid_zeros_ua              4.70122    4.70084    6.59958    6.59841    4.62253    4.62317      4.62328      4.62334
+solid_zeros_sense_mv        134.395    134.441    185.157    185.353    118.399    118.393      118.413      118.416
+solid_zeros_latch_mv        269.932    270.398    401.932    402.877    226.574    229.822      230.274      230.492
+errors                            0          0          0          0          0          0            0            0
+sr_settle_mv                  4.354      4.109     4.6618     4.2781     6.5268     6.0053       5.8689       5.7735
+margin_ua                   4.39469    4.39509    6.05888    6.06018    4.51431    4.51623      4.51742      4.51752
+sense_mv                    119.782    119.895    161.671    161.839    108.132    108.335      108.221      108.273
+latch_mv                     263.76    264.187    395.319    396.235    226.574    229.822      230.274      230.492
+vclamp_over_vrd_mv          344.182    344.185     393.89    393.894    284.489    284.494      284.497      284.498
+zero_rbl_mv                 -0.5488    -0.5446    -0.7999    -0.7937    -3.8718    -3.8633      -3.8633      -3.8617
+rbl_error_mv               -37.3274   -37.3237   -42.0916   -42.0861   -36.9669   -36.9612     -36.9528     -36.9517
+clamp_vds_mv                332.136    332.267    273.493    273.707    290.249    290.555      290.694      290.737
+rwl_droop_mv                 2.1601     2.1599      3.205      3.206     2.8832     2.8833       2.8826       2.8826
+sd_high_v                   1.16317    1.16216    1.18301    1.18304    1.10527    1.10418      1.10261      1.10259
+CPU seconds                    26.6       22.4       21.2       18.0       25.5       21.5         37.5         31.9
+========================  =========  =========  =========  =========  =========  =========  ===========  ===========
+
+The hold of hold_cell needed a fix of its own. It had no step limit (6.6), and
+ngspice crossed the 20 us hold in 18 steps of up to 4.7 us, so the held levels
+depended on where those steps fell. At ff_hot the one lost 122.01 mV in the
+old deck and 123.07 mV in the new one, whose steps differ only around the
+read, and the reference cell lost 94.81 and 95.68 mV. At reltol 1e-4, still
+unbounded, the losses were 122.06 and 122.19 mV, and 94.02 and 94.10 mV. With
+the step in the hold bounded to 1 us, both decks give 120.92 mV and 92.80 mV,
+with 0.5 us 120.92 mV and 92.75 mV, and at reltol 1e-4 with the 1 us bound
+120.86 mV and 92.73 mV. Every unbounded run was thus 1.1 to 2.2 mV off in the
+one and 1.2 to 2.9 mV off in the reference cell, the reltol 1e-4 runs of 6.6
+included. hold_cell now takes the hold in steps of at most a twentieth of its
+length (1 us at 20 us), which adds 15 time points to the 728 of the run, and
+the agreement bench's longer holds get a bound in proportion. hold_cell at
+ff_hot, nominal, both decks with the bound (the old deck with that one line
+changed):
+
+=================  =========  =========  ===========  ===========
+Corner                ff_hot     ff_hot  ff_hot 1e-4  ff_hot 1e-4
+Figure                before      after       before        after
+=================  =========  =========  ===========  ===========
+errors                     0          0            0            0
+margin_ua            5.11015    5.10864      5.10854      5.10872
+sense_mv             112.821    112.853      112.852       112.85
+one_margin_ua        5.99921    6.00078      6.00103       6.0017
+zero_margin_ua       5.11015    5.10864      5.10854      5.10872
+one_sense_mv          116.49      116.6      116.564      116.564
+zero_sense_mv        112.821    112.853      112.852       112.85
+one_loss_mv          120.919     120.92      120.856      120.856
+zero_rise_mv         76.8781     76.878      76.8872      76.8871
+reference_loss_mv       92.8       92.8        92.73        92.73
+CPU seconds             41.4       34.4        139.7        110.7
+=================  =========  =========  ===========  ===========
+
+sense_trip at tt and ff_hot:
+
+===================  =========  =========  =========  =========
+Corner                      tt         tt     ff_hot     ff_hot
+Figure                  before      after     before      after
+===================  =========  =========  =========  =========
+trip_ua                6.74642    6.74639     7.2426    7.24236
+reference_eighth_ua    6.73426    6.73424    7.20568    7.20545
+trip_ratio             1.00115    1.00115    1.00442    1.00441
+trip_error_pct        0.115097   0.115096    0.44151   0.441475
+ramp_lag_pct           3.58763    3.58759    3.06131     3.0614
+CPU seconds               42.4       31.8       44.6       31.6
+===================  =========  =========  =========  =========
+
+access at ss_hot read 3.47177 ns before and 3.46999 ns after, and 3.46941 ns
+and 3.47042 ns at reltol 1e-4 with a 20 ps step limit. Errors were 0 in all
+four, and rwl_fall_ns read 0.047552, 0.046966, 0.045329 and 0.045231 ns. The
+runs took 24.4 and 20.9 CPU seconds at reltol 1e-3. The shared output carries
+ten outputs' load (100 fF) and counts ten times in errors.
+
+Mismatch samples draw afresh when the device list changes, so the column
+bench at ss_hot was compared over its 40 samples (``--samples 40``, the two
+trees at the same time):
+
+==================  ======================  ======================
+Figure, 40 samples  Before: mean, sd        After: mean, sd
+==================  ======================  ======================
+margin_ua           4.257, 0.224            4.313, 0.200
+sense_mv            116.07, 7.13            117.74, 7.16
+latch_mv            256.26, 10.83           257.81, 9.54
+sr_settle_mv        4.468, 0.209            4.147, 0.155
+rwl_droop_mv        2.195, 0.059            2.181, 0.053
+errors              0 in 40                 0 in 40
+==================  ======================  ======================
+
+The worst margins lay between 3.692 and 4.784 uA before and 3.939 and
+4.694 uA after. The means differ by about one standard error of their
+difference, and sr_settle_mv moves as in the nominal runs. The 40 samples and
+the nominal run took 731.7 CPU seconds before and 590.4 after.
+
+The agreement bench (``signoff sim ... agreement --corner tt``, the old tree
+with the hold_cell step bound) gave the same characterisation to every digit
+and the same model retention of 69.76 ms. Both trees read both values right
+after 69.76 ms (margin 0.451 uA before, 0.457 uA after) and 78.00 ms (-0.231
+and -0.215 uA) and the zero wrong after 87.20 ms (-0.725 and -0.775 uA), so
+the transistors hold 82.47 ms and the model is 15.41 % short, as in run C of
+the README. It took 148.3 and 129.8 CPU seconds. The planted
+fault reference_front_stray, now a patch of habit_sense_bias, gives a trip
+error of 10.381 % at tt on both trees. The ctrl, wdrv and soa benches, which
+hold the whole blocks, print the same figures on both trees, and the pattern
+bench reached its transient.
+
+Each run of the four benches takes 14 to 29 % less CPU time. column saves
+16 % over its five nominal corners (119.9 against 100.4 s) and 19 % over its
+samples, hold_cell 17 %, sense_trip 25 % at tt and 29 % at ff_hot, and access
+14 %. A clean-clone CI run of commit 25fcd08 on two cores spent 34.9 CPU
+minutes in column's 125 runs and 24.4 in hold_cell's 40, of 229 in all, so
+the change saves about 6 minutes there, 4 in hold_cell and 1 in sense_trip.
+The machine was shared with other runs throughout, and single figures scatter
+by about a tenth.
 
 7. Model, trim and retention
 ============================
