@@ -54,9 +54,6 @@ class Cell:
     coupling:    np.ndarray
     written:     dict
 
-    def leakage(self, code, bitline, scale=1.0):
-        return self.other[bitline][code] + np.multiply.outer(scale, self.channel[bitline][code])
-
     def read_current(self, level, shift=0.0):
         """Read current at the clamped bitline, after the RWL edge, with a threshold shift."""
         level = np.asarray(level)
@@ -140,29 +137,32 @@ class Model:
         bitline = HOLD_BITLINE["reference" if kind == "reference" else value]
         scale = np.atleast_1d(np.asarray(scale, dtype=float))
         start = cell.written[value][code]
-        rate = -cell.leakage(code, bitline, scale) / cell.capacitance
-        return self._decay(start, rate)
+        base = -cell.other[bitline][code] / cell.capacitance
+        slope = -cell.channel[bitline][code] / cell.capacitance
+        return self._decay(start, base, slope, scale)
 
-    def _decay(self, start, rate):
-        """Integrate dt = dV / (dV/dt) along the grid from the written level, one row per rate curve.
+    def _decay(self, start, base, slope, scale):
+        """Integrate dt = dV / (dV/dt) along the grid from the written level.
 
-        A node stops where its rate changes sign, at the level where its
-        leakages balance.
+        The rate of each row is base + scale * slope, so both are interpolated
+        once for every row. A node stops where its rate changes sign, at the
+        level where its leakages balance.
         """
         grid = self.grid
-        direction = np.sign(np.median([np.interp(start, grid, row) for row in rate]))
+        direction = np.sign(np.median(np.interp(start, grid, base) + scale * np.interp(start, grid, slope)))
         if direction == 0:
-            return np.full((len(rate), len(self.times)), start)
+            return np.full((len(scale), len(self.times)), start)
         path = np.concatenate(([start], grid[grid < start][::-1] if direction < 0 else grid[grid > start]))
-        speed = np.array([np.interp(path, grid, row) for row in rate]) * direction
+        speed = (np.interp(path, grid, base)[None, :] + np.multiply.outer(scale, np.interp(path, grid, slope)))
+        speed = speed * direction
         speed = np.where(np.minimum.accumulate(speed, axis=1) > 0, speed, 0.0)
         with np.errstate(divide="ignore"):
             inverse = np.where(speed > 0, 1.0 / np.maximum(speed, 1e-300), np.inf)
         step = np.abs(np.diff(path))
-        elapsed = np.concatenate((np.zeros((len(rate), 1)),
+        elapsed = np.concatenate((np.zeros((len(scale), 1)),
                                   np.cumsum(step * 0.5 * (inverse[:, 1:] + inverse[:, :-1]), axis=1)), axis=1)
-        levels = np.empty((len(rate), len(self.times)))
-        for row in range(len(rate)):
+        levels = np.empty((len(scale), len(self.times)))
+        for row in range(len(scale)):
             reached = np.isfinite(elapsed[row])
             levels[row] = np.interp(self.times, elapsed[row][reached], path[reached])
         return levels
@@ -187,17 +187,17 @@ class Model:
         return self._first_failure(margin).reshape(rows, columns)
 
     def _first_failure(self, margin):
+        """First crossing below zero of each row, interpolated in log time."""
         failing = margin < 0
         result = np.full(len(margin), np.inf)
-        for row in np.nonzero(failing.any(axis=1))[0]:
-            index = int(np.argmax(failing[row]))
-            if index == 0:
-                result[row] = 0.0
-                continue
-            before, after = margin[row, index - 1], margin[row, index]
-            fraction = before / (before - after)
-            low, high = math.log(self.times[index - 1]), math.log(self.times[index])
-            result[row] = math.exp(low + fraction * (high - low))
+        rows = np.nonzero(failing.any(axis=1))[0]
+        index = np.argmax(failing[rows], axis=1)
+        result[rows[index == 0]] = 0.0
+        rows, index = rows[index > 0], index[index > 0]
+        before, after = margin[rows, index - 1], margin[rows, index]
+        fraction = before / (before - after)
+        low, high = np.log(self.times[index - 1]), np.log(self.times[index])
+        result[rows] = np.exp(low + fraction * (high - low))
         return result
 
 
