@@ -8,6 +8,7 @@ HABIT read access from the RWL edge to the latched output
 * 50 % crossing after the RWL falls through 50 % of VRD.
 
 .include cells/habit_vpp.spice
+.include cells/habit_rowdrv.spice
 .include build/state/access_state.inc
 
 .param one_level  = {vdd}

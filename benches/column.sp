@@ -43,37 +43,11 @@ VRPH  rphs  0  pwl(0 0 {tread} 0 {tread+100p} {vdd} {tread+5n} {vdd} {tread+5.1n
 RRPH  rphs  rph  200
 VSEL  rsels 0  pwl(0 0 {tread+150p} 0 {tread+250p} {vdd} {tread+5.15n} {vdd} {tread+5.25n} 0)
 RSEL  rsels rsel0 200
-RRS1  rsel1  0 1k
-RRS2  rsel2  0 1k
-RRS3  rsel3  0 1k
-RRS4  rsel4  0 1k
-RRS5  rsel5  0 1k
-RRS6  rsel6  0 1k
-RRS7  rsel7  0 1k
-RRS8  rsel8  0 1k
-RRS9  rsel9  0 1k
-RRS10 rsel10 0 1k
-RRS11 rsel11 0 1k
-RRS12 rsel12 0 1k
-RRS13 rsel13 0 1k
-RRS14 rsel14 0 1k
-RRS15 rsel15 0 1k
-RWS0  wsel0  0 1k
-RWS1  wsel1  0 1k
-RWS2  wsel2  0 1k
-RWS3  wsel3  0 1k
-RWS4  wsel4  0 1k
-RWS5  wsel5  0 1k
-RWS6  wsel6  0 1k
-RWS7  wsel7  0 1k
-RWS8  wsel8  0 1k
-RWS9  wsel9  0 1k
-RWS10 wsel10 0 1k
-RWS11 wsel11 0 1k
-RWS12 wsel12 0 1k
-RWS13 wsel13 0 1k
-RWS14 wsel14 0 1k
-RWS15 wsel15 0 1k
+RRS1  rsel1    0 1k
+RRSL  rselload 0 1k
+RWS0  wsel0    0 1k
+RWS1  wsel1    0 1k
+RWSL  wselload 0 1k
 
 * ------------------------------------------------------------------------------
 * Macro slice
@@ -86,15 +60,15 @@ RWS15 wsel15 0 1k
 * and the reference keep their own sense and write columns. Columns 5 to 14 only
 * load the word lines: their read and write bitlines are tied at the array's
 * ports and share one sense column and one write column with m=10, whose ten
-* copies take one mismatch draw.
+* copies take one mismatch draw. Rows 2 to 15 hold the data of row 1 and stay
+* deselected, so their word lines are tied at the array's ports and share one
+* row driver with m=14. Row 1, beside the read row, keeps its own.
 
 XVPP  vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
 
-XROW  rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
-+ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ vpp vbb vrd vdd 0 habit_rowdrv
+XR0    rsel0    wsel0    rwl0    wwl0    vpp vbb vrd vdd 0 habit_rowdrv_row
+XR1    rsel1    wsel1    rwl1    wwl1    vpp vbb vrd vdd 0 habit_rowdrv_row
+XRLOAD rselload wselload rwlload wwlload vpp vbb vrd vdd 0 habit_rowdrv_row m=14
 
 XEN    0 deni denb vdd 0 habit_wdrv_enable
 XC0    0 deni denb wbl0    vrd vdd 0 habit_wdrv_col
@@ -106,8 +80,10 @@ XCLOAD 0 deni denb wblload vrd vdd 0 habit_wdrv_col m=10
 XC15   0 deni denb wbl15   vrd vdd 0 habit_wdrv_col
 XCR    0 deni denb wblr    vrd vdd 0 habit_wdrv_col
 
-XARR  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
+XARR  wwl0 wwl1 wwlload wwlload wwlload wwlload wwlload wwlload wwlload wwlload
++ wwlload wwlload wwlload wwlload wwlload wwlload
++ rwl0 rwl1 rwlload rwlload rwlload rwlload rwlload rwlload rwlload rwlload
++ rwlload rwlload rwlload rwlload rwlload rwlload
 + wbl0 wbl1 wbl2 wbl3 wbl4 wblload wblload wblload wblload wblload wblload wblload wblload wblload
 + wblload wbl15 wblr
 + rbl0a rbl1a rbl2a rbl3a rbl4 rblload rblload rblload rblload rblload rblload rblload rblload
@@ -148,7 +124,7 @@ CQ3   q3 0 10f
 .control
 set num_threads=1
 let vhalf = 0.5*vsup
-save v(q0) v(q1) v(q2) v(q3) v(rwl1) v(rwl8) v(rwl15)
+save v(q0) v(q1) v(q2) v(q3) v(rwl1) v(rwlload)
 + v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rblr) v(vrd)
 + v(sae) v(vclamp) v(sr)
 + v(xs0.sd) v(xs1.sd) v(xs2.sd) v(xs3.sd)
@@ -206,15 +182,14 @@ meas tran rbl2_at find v(rbl2) at=tsae0
 meas tran rbl3_at find v(rbl3) at=tsae0
 meas tran sd2_at find v(xs2.sd) at=tsae0
 meas tran rwl1_min min v(rwl1) from=$&tdroop to=tsae0
-meas tran rwl8_min min v(rwl8) from=$&tdroop to=tsae0
-meas tran rwl15_min min v(rwl15) from=$&tdroop to=tsae0
+meas tran rwlload_min min v(rwlload) from=$&tdroop to=tsae0
 meas tran sd_high max v(xs3.sd)
 
 let vclamp_over_vrd_mv = (vcl_at - vrd_at)*1e3
 let zero_rbl_mv        = (max(rbl1_at, rbl3_at) - vrd_at)*1e3
 let rbl_error_mv       = (rbl2_at - vrd_at)*1e3
 let clamp_vds_mv       = (sd2_at - rbl2_at)*1e3
-let droop_mv           = (vrd_at - min(rwl1_min, min(rwl8_min, rwl15_min)))*1e3
+let droop_mv           = (vrd_at - min(rwl1_min, rwlload_min))*1e3
 
 echo "errors = $&errors"
 echo "sr_settle_mv = $&sr_settle_mv"

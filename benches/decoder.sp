@@ -3,6 +3,8 @@ HABIT row decoder through all addresses into the row drivers
 * decoder.sp  row decoder, every address in both phases
 * ==============================================================================
 
+.include cells/habit_rowdrv.spice
+
 .csparam vsup = {vdd}
 
 * ------------------------------------------------------------------------------

@@ -10,6 +10,7 @@ HABIT read disturb, solid ones with one zero and the inverse
 .include cells/habit_vpp.spice
 .include cells/habit_sense.spice
 .include cells/habit_wdrv.spice
+.include cells/habit_rowdrv.spice
 .include cells/habit_macro.spice
 .include build/stimulus/disturb.inc
 .include build/state/disturb_state.inc

@@ -11,6 +11,7 @@ HABIT checkerboard held for 20 us with the clock stopped
 .include cells/habit_vpp.spice
 .include cells/habit_sense.spice
 .include cells/habit_wdrv.spice
+.include cells/habit_rowdrv.spice
 .include cells/habit_macro.spice
 .include build/stimulus/hold.inc
 .include build/state/hold_state.inc

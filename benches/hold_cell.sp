@@ -8,6 +8,7 @@ HABIT one cell of each data value after a 20 us hold
 * reference bitline at VDD. Row 0 is read at the end.
 
 .include cells/habit_vpp.spice
+.include cells/habit_rowdrv.spice
 .include build/state/hold_cell_state.inc
 
 .param one_level  = {vdd}

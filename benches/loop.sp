@@ -3,6 +3,8 @@ HABIT VPP regulator loop gain, codes 0 and 7, idle and write burst
 * loop.sp  VPP regulator phase margin and crossover
 * ==============================================================================
 
+.include cells/habit_rowdrv.spice
+
 .csparam vsup = {vdd}
 
 * ------------------------------------------------------------------------------

@@ -9,6 +9,7 @@ HABIT checkerboard and inverse through the whole macro
 .include cells/habit_vpp.spice
 .include cells/habit_sense.spice
 .include cells/habit_wdrv.spice
+.include cells/habit_rowdrv.spice
 .include cells/habit_macro.spice
 .include build/stimulus/pattern.inc
 .include build/state/pattern_state.inc

@@ -10,6 +10,7 @@ HABIT average power at 100 MHz with alternating writes and reads
 .include cells/habit_vpp.spice
 .include cells/habit_sense.spice
 .include cells/habit_wdrv.spice
+.include cells/habit_rowdrv.spice
 .include cells/habit_macro.spice
 .include build/stimulus/power.inc
 .include build/state/power_state.inc

@@ -3,6 +3,8 @@ HABIT row drivers on the array, read word line and write pulse
 * rowdrv.sp  row drivers into the array, read and write
 * ==============================================================================
 
+.include cells/habit_rowdrv.spice
+
 * The array's sixteen shared bitlines give the default sparse solver a dense
 * fill-in, so KLU is used here. It factors this deck about 100 times faster.
 .options klu

@@ -9,6 +9,7 @@ HABIT sense trip point against an eighth of the reference current
 * the same instants.
 
 .include cells/habit_vpp.spice
+.include cells/habit_rowdrv.spice
 .include build/state/sense_trip_state.inc
 
 .param one_level  = {vdd}

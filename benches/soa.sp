@@ -6,6 +6,7 @@ HABIT overstress in the idle, write and read states
 .include cells/habit_vpp.spice
 .include cells/habit_sense.spice
 .include cells/habit_wdrv.spice
+.include cells/habit_rowdrv.spice
 .include cells/habit_macro.spice
 .include build/state/soa_state.inc
 

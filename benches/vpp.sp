@@ -4,6 +4,7 @@ HABIT VPP regulator, eight trim codes idle and under writes
 * ==============================================================================
 
 .include cells/habit_vpp.spice
+.include cells/habit_rowdrv.spice
 
 .csparam vsup = {vdd}
 

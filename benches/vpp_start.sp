@@ -4,6 +4,7 @@ HABIT VPP regulator start-up from rail ramps of 1 us and 100 us, codes 0 and 7
 * ==============================================================================
 
 .include cells/habit_vpp.spice
+.include cells/habit_rowdrv.spice
 
 .csparam vsup  = {vdd}
 .csparam vhigh = {vdd18}

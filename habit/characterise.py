@@ -229,6 +229,7 @@ def regulator_deck(head, netlist, corner):
 {head}
 .include {netlist}
 .include {ROOT / 'cells/habit_vpp.spice'}
+.include {ROOT / 'cells/habit_rowdrv.spice'}
 VDD   vdd    0     {{vdd}}
 VDD18 vdd18s 0     {{vdd18}}
 R18   vdd18s vdd18 1

@@ -70,6 +70,7 @@ class Bench:
     code:      int = MIDDLE_CODE
     decoder:   bool = True
     kept:      tuple = ()
+    rows:      tuple = ()
 
 
 LOAD = "load"
@@ -77,6 +78,11 @@ LOAD = "load"
 # Slices keep the sense and write columns under test, their neighbours and
 # column 15 beside the reference. The other columns share one of each with m.
 READ_KEPT = (0, 1, 2, 3, 4, 15)
+
+# The column slice drives its word lines from the bench, so it also keeps only
+# the read row and its neighbour. The other rows hold the same data and share
+# one row driver with m on tied word lines.
+READ_ROWS = (0, 1)
 
 
 def checkerboard_outputs():
@@ -91,7 +97,8 @@ def checkerboard_levels():
 # happen counts as an error. Cells start opposite to the first value written,
 # so a write that does not happen shows.
 BENCHES = {
-    "column":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12, decoder=False, kept=READ_KEPT),
+    "column":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12, decoder=False, kept=READ_KEPT,
+                        rows=READ_ROWS),
     "sense_trip": Bench("", grid(lambda row, column: ZERO), ONE, [0] * 16, kept=(0, 1, 15)),
     "access":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12, kept=READ_KEPT),
     "hold_cell":  Bench("", grid(lambda row, column: {(0, 0): ZERO, (0, 1): ONE}.get((row, column), ONE)),
@@ -194,14 +201,34 @@ def vpp_level(code):
     return VPP_BASE + VPP_STEP * code
 
 
-def row_hints(prefix, code):
+def row_groups(kept=()):
+    """Row driver instances as (name, rows), as column_groups does for columns."""
+    if not kept:
+        return [(str(row), [row]) for row in range(ROWS)]
+    if any(row not in range(ROWS) for row in kept) or len(set(kept)) != len(kept):
+        raise StateError(f"kept rows {list(kept)} are not distinct rows of 0 to {ROWS - 1}")
+    loading = [row for row in range(ROWS) if row not in kept]
+    groups = [(str(row), [row]) for row in sorted(kept)]
+    if loading:
+        groups.append((LOAD, loading))
+    return groups
+
+
+def check_shared_rows(levels, kept):
+    """Rows that share one driver must hold the same data, or their word lines would differ."""
+    for name, rows in row_groups(kept):
+        if len({tuple(levels[row]) for row in rows}) != 1:
+            raise StateError(f"rows {rows} share one row driver but hold different data")
+
+
+def row_hints(prefix, code, kept=()):
     """Idle rows: RWL at VRD, WWL at VPP."""
     lines = []
-    for row in range(ROWS):
-        base = f"{prefix}xrow.x{row}."
+    for name, _ in row_groups(kept):
+        base = f"{prefix}xr{name}." if kept else f"{prefix}xrow.x{name}."
         lines.append(f".nodeset v({base}lsx)={{vbb+1.66}} v({base}lsy)={{vbb}} v({base}lsb)={{vbb}}"
                      f" v({base}wsb)={{vdd}} v({base}rsb)={{vdd}} v({base}rdrv)=0"
-                     f" v({prefix}rwl{row})={{vrd}} v({prefix}wwl{row})={vpp_level(code):.2f}")
+                     f" v({prefix}rwl{name})={{vrd}} v({prefix}wwl{name})={vpp_level(code):.2f}")
     return lines
 
 
@@ -363,6 +390,8 @@ def deck_lines(name, code=None):
         "* stored data",
     ]
     lines += cell_lines(bench.prefix, bench.levels, bench.reference)
+    if bench.rows:
+        check_shared_rows(bench.levels, bench.rows)
     lines += ["", "* outputs and output latches"]
     lines += output_lines(bench.prefix, bench.outputs, bench.kept)
     if bench.prefix:
@@ -371,7 +400,7 @@ def deck_lines(name, code=None):
     lines += ["", "* idle levels of the decoder, the row and write drivers and the sense timing"]
     if bench.decoder:
         lines += decoder_hints(bench.prefix)
-    lines += row_hints(bench.prefix, bench.code)
+    lines += row_hints(bench.prefix, bench.code, bench.rows)
     lines += write_hints(bench.prefix, bench.kept)
     lines += sense_hints(bench.prefix, bench.kept)
     lines += ["", f"* regulator settled at trim code {bench.code}"]

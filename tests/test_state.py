@@ -98,6 +98,29 @@ def test_slices_keep_the_columns_under_test_and_load_the_rest_once():
     assert "v(sae)=0" in text and "v(xbias.saeb)={vdd}" in text
 
 
+def test_column_slice_keeps_the_read_row_and_its_neighbour():
+    assert state.row_groups((0, 1)) == [("0", [0]), ("1", [1]), ("load", list(range(2, 16)))]
+    assert state.row_groups() == [(str(row), [row]) for row in range(16)]
+    text = state.deck_lines("column")
+    assert "v(xr1.lsx)={vbb+1.66}" in text and "v(rwlload)={vrd}" in text
+    assert "xr2." not in text and "xrow." not in text
+    assert "v(xmac.xrow.x15.lsx)" in state.deck_lines("pattern")
+
+
+@pytest.mark.parametrize("kept", [(0, 16), (1, 1)])
+def test_kept_rows_must_be_distinct_rows(kept):
+    with pytest.raises(StateError):
+        state.row_groups(kept)
+
+
+def test_shared_rows_must_hold_the_same_data():
+    levels = [["0"] * 16 for _ in range(16)]
+    state.check_shared_rows(levels, (0, 1))
+    levels[9][4] = "1"
+    with pytest.raises(StateError):
+        state.check_shared_rows(levels, (0, 1))
+
+
 def test_whole_blocks_keep_their_paths():
     text = state.deck_lines("pattern")
     assert "v(xmac.xsen.sae)=0" in text and "v(xmac.xsen.xbias.lg)={vdd18}" in text
