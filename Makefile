@@ -37,7 +37,7 @@ $(VENV)/.installed:
 STIMULI := $(patsubst %,build/stimulus/%.inc,pattern power disturb hold)
 STATES  := $(patsubst %,build/state/%_state.inc,column sense_trip access hold_cell pattern power hold disturb soa)
 
-build: build/habit_ctrl.spice $(STIMULI) $(STATES) layout
+build: build/habit_ctrl.spice build/habit_ctrl_mixed.spice build/habit_macro_mixed.spice $(STIMULI) $(STATES) layout
 
 build/habit_ctrl.json: rtl/habit_ctrl.sv rtl/habit_ctrl.tcl
 	mkdir -p build
@@ -45,6 +45,13 @@ build/habit_ctrl.json: rtl/habit_ctrl.sv rtl/habit_ctrl.tcl
 
 build/habit_ctrl.spice: build/habit_ctrl.json habit/netlist.py | venv
 	$(PYTHON) -m habit.netlist build/habit_ctrl.json -o $@
+
+# flip-flops and latches in XSPICE, for the whole-macro benches but power
+build/habit_ctrl_mixed.spice: build/habit_ctrl.json habit/mixed.py habit/netlist.py | venv
+	$(PYTHON) -m habit.mixed logic build/habit_ctrl.json -o $@
+
+build/habit_macro_mixed.spice: cells/habit_macro.spice habit/mixed.py | venv
+	$(PYTHON) -m habit.mixed macro cells/habit_macro.spice -o $@
 
 build/stimulus/%.inc: habit/stimulus.py | venv
 	$(PYTHON) -m habit.stimulus $* -o $@

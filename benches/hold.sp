@@ -7,9 +7,14 @@ HABIT checkerboard held for 20 us with the clock stopped
 * 31 read every row. The retention bench (habit.retention hold) runs this deck
 * at the trim code that the trim procedure picks on the model of the corner,
 * with the stored state written for that code.
+*
+* The control logic runs with its flip-flops and latches in XSPICE
+* (habit_ctrl_mixed); its clock gates, delay chain and every gate that drives
+* another block stay transistors.
 
 .include cells/habit_vpp.spice
-.include cells/habit_macro.spice
+.include build/habit_ctrl_mixed.spice
+.include build/habit_macro_mixed.spice
 .include build/stimulus/hold.inc
 .include build/state/hold_state.inc
 
@@ -45,7 +50,7 @@ VT2   trim2 0  {vdd*floor(trim_code/4)}
 
 XMAC  clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + trim0 trim1 trim2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ vpp vref vrd vbb vdd vdd18 0 habit_macro
++ vpp vref vrd vbb vdd vdd18 0 habit_macro_mixed
 
 * output loads
 CQ0   q0 0 10f

@@ -5,9 +5,14 @@ HABIT checkerboard and inverse through the whole macro
 * Cycles 0 to 15 write a checkerboard, 16 to 31 read it, 32 to 47 write the
 * inverse and 48 to 63 read that. Every Q bit of every read is compared at the
 * end of its cycle; a bit that is not driven to a valid level counts as wrong.
+*
+* The control logic runs with its flip-flops and latches in XSPICE
+* (habit_ctrl_mixed); its clock gates, delay chain and every gate that drives
+* another block stay transistors.
 
 .include cells/habit_vpp.spice
-.include cells/habit_macro.spice
+.include build/habit_ctrl_mixed.spice
+.include build/habit_macro_mixed.spice
 .include build/stimulus/pattern.inc
 .include build/state/pattern_state.inc
 
@@ -42,7 +47,7 @@ VT2   trim2 0  {vdd}
 
 XMAC  clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + trim0 trim1 trim2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ vpp vref vrd vbb vdd vdd18 0 habit_macro
++ vpp vref vrd vbb vdd vdd18 0 habit_macro_mixed
 
 * output loads
 CQ0   q0 0 10f
@@ -73,6 +78,10 @@ CQ15  q15 0 10f
 * (regen_points). Elsewhere the truncation error at reltol = 1e-3 and the
 * 0.2 ns step limit set the step.
 
+* ngspice cuts trtol to 1 in any circuit with XSPICE devices, so the control
+* block sets xtrtol to keep the default of 7 that the bench was signed with
+* (design notes, 6.10).
+
 .options klu reltol=1e-3
 
 * ------------------------------------------------------------------------------
@@ -81,6 +90,7 @@ CQ15  q15 0 10f
 
 .control
 set num_threads=1
+set xtrtol=7
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vpp
 + v(xmac.xsen.sae) v(xmac.xsen.xs0.xla.outp) v(xmac.xsen.xs0.xla.outn)
 let tstop = first + 64*cycle

@@ -57,6 +57,40 @@ def read_subckts(path):
     return subckts
 
 
+def subckt_texts(path):
+    """Text of every .subckt in a SPICE file, from its .subckt line to its .ends, by lower-case name."""
+    texts, name, lines = {}, None, []
+    for raw in read_text(path, "cell file").splitlines():
+        words = raw.split()
+        if name is None:
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                name, lines = words[1].lower(), [raw]
+            continue
+        lines.append(raw)
+        if words and words[0].lower() == ".ends":
+            texts[name] = "\n".join(lines)
+            name = None
+    if name is not None:
+        raise NetlistError(f"{path}: .subckt {name} has no .ends")
+    return texts
+
+
+def instance_models(text):
+    """Lower-case subcircuit names that the X lines of a SPICE text instantiate."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    models = set()
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word and word.lower() != "params:"]
+        if len(words) > 1 and words[0][0] in "xX":
+            models.add(words[-1].lower())
+    return models
+
+
 def read_module(path, top):
     text = read_text(path, "netlist")
     try:
@@ -166,9 +200,27 @@ def name_internal_nets(module, names):
                 names.by_bit[bit] = names.claim(label)
 
 
-def instances(top, module, subckts, names):
+def cell_labels(module):
+    """Instance name of every cell, X and a running number for hidden names."""
+    labels, used, hidden = {}, set(), 0
+    for cell, info in module.get("cells", {}).items():
+        if info.get("hide_name"):
+            hidden += 1
+            label = f"U{hidden}"
+        else:
+            label = spice_name(cell)
+        label = "X" + label
+        while label.lower() in used:
+            label += "_"
+        used.add(label.lower())
+        labels[cell] = label
+    return labels
+
+
+def instances(top, module, subckts, names, keep=None):
+    """Instance lines of the cells in keep (default: all), after checking every cell."""
     lines, driven = [], set()
-    used, hidden = set(), 0
+    labels = cell_labels(module)
 
     for cell, info in module.get("cells", {}).items():
         kind = info.get("type", "")
@@ -207,16 +259,8 @@ def instances(top, module, subckts, names):
                 driven.add(bits[0])
             nodes.append(names.node(bits[0], f"{where} pin {pin}"))
 
-        if info.get("hide_name"):
-            hidden += 1
-            label = f"U{hidden}"
-        else:
-            label = spice_name(cell)
-        label = "X" + label
-        while label.lower() in used:
-            label += "_"
-        used.add(label.lower())
-        lines.append(" ".join([label] + nodes + [kind]))
+        if keep is None or cell in keep:
+            lines.append(" ".join([labels[cell]] + nodes + [kind]))
 
     return lines, driven
 

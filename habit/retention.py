@@ -18,6 +18,7 @@ import numpy as np
 
 from habit import characterise, state, trim
 from habit.model import Model, ModelDie, ModelError
+from habit.netlist import KIT_CELLS, NetlistError, instance_models, read_text, subckt_texts
 
 ROOT = characterise.ROOT
 
@@ -62,6 +63,43 @@ def bench_deck(deck, header_path, netlist_path, params=None, includes=None):
     return "\n".join([lines[0], head, f".include {netlist_path}"] + body) + "\n"
 
 
+def with_kit_cells(text, netlist_path, kit_path):
+    """The deck with the kit cells that its included netlists use and none defines.
+
+    signoff supplies the kit cells of the netlists that a deck includes, but
+    the netlist of a command bench holds only those of its listed blocks. The
+    mixed control logic of the hold deck is included by the deck itself, so
+    its kit cells are copied here from the kit's cell file, after the run's
+    netlist.
+    """
+    lines = text.splitlines()
+    anchor = f".include {netlist_path}"
+    if anchor not in lines:
+        raise BenchError(f"the deck does not include the run's netlist {netlist_path}")
+    used, defined = set(), set()
+    try:
+        for path in re.findall(r"^\.include\s+(\S+)", text, re.M | re.I):
+            included = read_text(path, "included netlist")
+            used |= instance_models(included)
+            defined |= {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", included, re.M | re.I)}
+        kit = subckt_texts(kit_path)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
+    missing = sorted((used - defined) & set(kit))
+    if not missing:
+        return text
+    at = lines.index(anchor) + 1
+    cells = ["", "* kit cells of the included netlists"] + [kit[name] for name in missing] + [""]
+    return "\n".join(lines[:at] + cells + lines[at:]) + "\n"
+
+
+def kit_cell_file():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT must point at the kit")
+    return Path(root) / KIT_CELLS
+
+
 def run_bench_deck(directory, name, text):
     """A whole bench deck, with the figures that it prints as NAME = VALUE."""
     stdout = characterise.ngspice(directory, name, text)
@@ -104,7 +142,7 @@ def hold(directory):
     stored.write_text(state.deck_lines("hold", code=result.code))
     text = bench_deck(ROOT / "benches/hold.sp", header, netlist, params={"trim_code": result.code},
                       includes={"build/state/hold_state.inc": stored})
-    figures = run_bench_deck(directory, "hold", text)
+    figures = run_bench_deck(directory, "hold", with_kit_cells(text, netlist, kit_cell_file()))
     for name in ("errors", "bits_checked"):
         if name not in figures:
             raise BenchError(f"the hold deck printed no {name}")

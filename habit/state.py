@@ -69,6 +69,7 @@ class Bench:
     outputs:   list
     code:      int = MIDDLE_CODE
     decoder:   bool = True
+    mixed:     bool = False
 
 
 def checkerboard_outputs():
@@ -88,11 +89,11 @@ BENCHES = {
     "access":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12),
     "hold_cell":  Bench("", grid(lambda row, column: {(0, 0): ZERO, (0, 1): ONE}.get((row, column), ONE)),
                         ONE, [0, 1] + [0] * 14),
-    "pattern":    Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
+    "pattern":    Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs(), mixed=True),
     "power":      Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
-    "hold":       Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
+    "hold":       Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs(), mixed=True),
     "disturb":    Bench("xmac.", grid(lambda row, column: opposite(disturb_first(row, column))), ZERO,
-                        [0] * 16),
+                        [0] * 16, mixed=True),
     "soa":        Bench("xmac.", grid(lambda row, column: HIGH if checkerboard_bit(row, column) else LOW),
                         HIGH, [0] * 16, code=7),
 }
@@ -174,8 +175,14 @@ def write_hints(prefix):
     return nodesets(words)
 
 
-def control_hints(prefix):
-    """Control logic held in reset: latches and flags cleared, both phases low."""
+def control_hints(prefix, mixed=False):
+    """Control logic held in reset: latches and flags cleared, both phases low.
+
+    In the mixed logic (habit.mixed) every net named here is still analog,
+    the output of a kit gate or of an output stage. The XSPICE flip-flops and
+    latches take no hints and start cleared by their own initial state, and
+    the input stages of CLK and RST_N start high, as both inputs start low.
+    """
     base = f"{prefix}xctrl."
     words = [f"v({prefix}{net})={LOW}" for net in ["rph", "wph", "den"] + [f"al{bit}" for bit in range(4)]]
     words += [f"v({prefix}dq{column})={LOW}" for column in range(COLUMNS)]
@@ -183,6 +190,8 @@ def control_hints(prefix):
                                                   "write_flag")]
     words += [f"v({base}clk_delayed{stage})={LOW}" for stage in range(1, 6)]
     words += [f"v({base}read_phase_n)={HIGH}", f"v({base}write_phase_n)={HIGH}"]
+    if mixed:
+        words += [f"v({base}clk_stage)={HIGH}", f"v({base}rst_n_stage)={HIGH}"]
     return nodesets(words)
 
 
@@ -305,7 +314,7 @@ def deck_lines(name, code=None):
     lines += output_lines(bench.prefix, bench.outputs)
     if bench.prefix:
         lines += ["", "* control logic in reset"]
-        lines += control_hints(bench.prefix)
+        lines += control_hints(bench.prefix, bench.mixed)
     lines += ["", "* idle levels of the decoder, the row and write drivers and the sense timing"]
     if bench.decoder:
         lines += decoder_hints(bench.prefix)
