@@ -125,7 +125,9 @@ def ps(value):
 
 
 def scaled(value):
-    return f"{{speed*{max(value, LEAST_PS) * 1e-12:.4g}}}"
+    if value <= LEAST_PS:
+        return ps(LEAST_PS)
+    return f"{{speed*{value * 1e-12:.4g}}}"
 
 
 def model_card(kind):
