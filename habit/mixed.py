@@ -13,8 +13,8 @@ from habit.netlist import NetlistError
 SUFFIX     = "_mixed"
 CLOCK_PINS = ("CLK", "GATE", "GATE_N")
 STAGE      = "sg13g2_inv_1"
-STAGE_LOAD = 2.867      # fF, pin A of sg13g2_inv_1
-STAGES_PS  = 52.0       # input stage, bridges and output stage of one path
+LOAD       = "cparasitic"
+STAGES_PS  = 27.0       # bridge and output stage, at tt
 EDGE_PS    = 30.0       # bridge ramp into an output stage
 LEAST_PS   = 1.0        # XSPICE delays must be positive
 
@@ -134,22 +134,23 @@ def model_card(kind):
     """XSPICE model of one kit cell kind.
 
     A flip-flop or latch drives its analog loads from Nout through a bridge
-    and an inverter, so the fall of Nout sets the rise of Q and the other way
-    round. Its delays are the Liberty ones less the stages of the path. The
-    kit input stages carry the input loads, so the models carry none.
+    and an inverter. Each of its arcs takes the mean of the Liberty rise and
+    fall less those stages, for one edge time in both directions: each
+    distinct edge is a breakpoint, after which ngspice restarts at a short
+    step. Gates between models keep their Liberty rise and fall. The input
+    loads sit on the analog side, so the models carry none.
     """
     cell = CELLS[kind]
     if cell.sequential:
-        first = min(cell.rise, cell.fall)
-        params = {"rise_delay": scaled(cell.fall - first + LEAST_PS),
-                  "fall_delay": scaled(cell.rise - first + LEAST_PS)}
+        def arc(rise, fall):
+            return scaled((rise + fall) / 2 - STAGES_PS - LEAST_PS)
+        params = {"rise_delay": ps(LEAST_PS), "fall_delay": ps(LEAST_PS)}
         reset = scaled(cell.reset - STAGES_PS - LEAST_PS)
-        edge = scaled(first - STAGES_PS - LEAST_PS)
         if cell.model == "d_dff":
-            params.update(clk_delay=edge, set_delay=reset, reset_delay=reset, ic="0",
+            params.update(clk_delay=arc(cell.rise, cell.fall), set_delay=reset, reset_delay=reset, ic="0",
                           data_load="0", clk_load="0", set_load="0", reset_load="0")
         else:
-            params.update(data_delay=scaled(min(cell.data) - STAGES_PS - LEAST_PS), enable_delay=edge,
+            params.update(data_delay=arc(*cell.data), enable_delay=arc(cell.rise, cell.fall),
                           set_delay=reset, reset_delay=reset, ic="0",
                           data_load="0", enable_load="0", set_load="0", reset_load="0")
     else:
@@ -171,13 +172,10 @@ def bridge_cards():
 # Conversion
 # ------------------------------------------------------------------------------
 
-def stage_line(label, pins, output, input_, multiplier=None):
+def stage_line(label, pins, output, input_):
     nodes = [pin.upper() if pin.upper() in netlist.SUPPLIES else output if pin.upper() == "Y" else input_
              for pin in pins]
-    words = [label] + nodes + [STAGE]
-    if multiplier is not None:
-        words.append(f"m={multiplier:.2f}")
-    return " ".join(words)
+    return " ".join([label] + nodes + [STAGE])
 
 
 def inverted(node, invert):
@@ -214,8 +212,14 @@ class Mixed:
         return self.names.claim(f"{self.net(bit)}_{suffix}")
 
     def sources(self):
-        """Digital node of every bit that a digital cell reads, with the lines that make it."""
-        nodes, stages, ties = {}, [], []
+        """Digital node of every bit that a digital cell reads, with the lines that make it.
+
+        A net from the analog side keeps the load of the pins that it lost, as
+        a kit capacitor of their Liberty capacitance, and a bridge reads it.
+        Kit inverters there cost a tenth more Newton iterations for their fast
+        unloaded outputs (design notes, 6.10).
+        """
+        nodes, loads, ties = {}, [], []
         for bit in self.digital_loads:
             if isinstance(bit, str):
                 level = {"VDD": "high", "VSS": "low"}[self.net(bit)]
@@ -229,14 +233,14 @@ class Mixed:
                 load = sum(CELLS[self.cells[cell]["type"].lower()].loads[pin]
                            for cell, pin in self.digital_loads[bit])
                 net = self.net(bit)
-                stage, sensed = self.digital_node(bit, "stage"), self.digital_node(bit, "sensed")
-                stages.append(stage_line(f"X{net}_input", self.subckts[STAGE], stage, net, load / STAGE_LOAD))
-                stages.append(f"A{net}_sense [{stage}] [{sensed}] stage_sense")
-                nodes[bit] = "~" + sensed
-        return nodes, stages + ties
+                sensed = self.digital_node(bit, "sensed")
+                loads.append(f"X{net}_load {net} VSS {LOAD} c={load:.2f}f")
+                loads.append(f"A{net}_sense [{net}] [{sensed}] stage_sense")
+                nodes[bit] = sensed
+        return nodes, loads + ties
 
     def lines(self, labels):
-        nodes, stages = self.sources()
+        nodes, loads = self.sources()
         logic, outputs, kinds = [], [], set()
         for cell, info in self.cells.items():
             if cell not in self.digital:
@@ -271,8 +275,8 @@ class Mixed:
                 logic.append(" ".join([label, "[" + " ".join(inputs) + "]", true, f"{kind}_logic"]))
 
         text = []
-        if stages:
-            text += ["", "* input stages, each as large as the pins it stands for"] + stages
+        if loads:
+            text += ["", "* input loads of the replaced pins, and the bridges that read them"] + loads
         text += ["", "* flip-flops, latches and the gates between them"] + logic
         if outputs:
             text += ["", "* output stages, the inverter that drives each replaced cell's Q"] + outputs
@@ -285,7 +289,7 @@ def convert(json_path, cells_path, top=None):
     subckts = netlist.read_subckts(cells_path)
     top, module = netlist.read_module(json_path, top)
     if STAGE not in subckts:
-        raise NetlistError(f"{cells_path}: no {STAGE} for the input and output stages")
+        raise NetlistError(f"{cells_path}: no {STAGE} for the output stages")
 
     names = netlist.NetNames()
     try:

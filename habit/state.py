@@ -180,8 +180,8 @@ def control_hints(prefix, mixed=False):
 
     In the mixed logic (habit.mixed) every net named here is still analog,
     the output of a kit gate or of an output stage. The XSPICE flip-flops and
-    latches take no hints and start cleared by their own initial state, and
-    the input stages of CLK and RST_N start high, as both inputs start low.
+    latches take no hints and start cleared by their own initial state, so
+    the bridges into their output stages start high.
     """
     base = f"{prefix}xctrl."
     words = [f"v({prefix}{net})={LOW}" for net in ["rph", "wph", "den"] + [f"al{bit}" for bit in range(4)]]
@@ -191,7 +191,8 @@ def control_hints(prefix, mixed=False):
     words += [f"v({base}clk_delayed{stage})={LOW}" for stage in range(1, 6)]
     words += [f"v({base}read_phase_n)={HIGH}", f"v({base}write_phase_n)={HIGH}"]
     if mixed:
-        words += [f"v({base}clk_stage)={HIGH}", f"v({base}rst_n_stage)={HIGH}"]
+        outputs = [f"al{bit}" for bit in range(4)] + [f"dq{column}" for column in range(COLUMNS)]
+        words += [f"v({base}{net}_drive)={HIGH}" for net in outputs + ["ce_latched", "we_latched", "write_flag"]]
     return nodesets(words)
 
 

@@ -61,33 +61,32 @@ def test_digital_cells_and_bridges(kit_cells, tmp_path):
     lines = written(kit_cells, tmp_path)
     assert lines[2] == ".subckt phase_gate_mixed CLK RST_N D0 D1 EN Q0 Q1 PH VDD VSS"
     assert [line for line in lines if line.startswith("A")] == [
-        "ACLK_sense [CLK_stage] [CLK_sensed] stage_sense",
-        "AD0_sense [D0_stage] [D0_sensed] stage_sense",
-        "ARST_N_sense [RST_N_stage] [RST_N_sensed] stage_sense",
-        "AEN_sense [EN_stage] [EN_sensed] stage_sense",
-        "AD1_sense [D1_stage] [D1_sensed] stage_sense",
+        "ACLK_sense [CLK] [CLK_sensed] stage_sense",
+        "AD0_sense [D0] [D0_sensed] stage_sense",
+        "ARST_N_sense [RST_N] [RST_N_sensed] stage_sense",
+        "AEN_sense [EN] [EN_sensed] stage_sense",
+        "AD1_sense [D1] [D1_sensed] stage_sense",
         "Atie_high [VDD] [tie_high] stage_sense",
-        "Aflop0 ~D0_sensed ~CLK_sensed NULL RST_N_sensed Q0_logic Q0_inverse sg13g2_dfrbpq_1_logic",
-        "Alatch0 ~EN_sensed CLK_sensed NULL RST_N_sensed NULL en_latched_inverse sg13g2_dllrq_1_logic",
-        "AU1 [~D1_sensed n11_logic] both_logic sg13g2_and2_1_logic",
+        "Aflop0 D0_sensed CLK_sensed NULL ~RST_N_sensed Q0_logic Q0_inverse sg13g2_dfrbpq_1_logic",
+        "Alatch0 EN_sensed ~CLK_sensed NULL ~RST_N_sensed NULL en_latched_inverse sg13g2_dllrq_1_logic",
+        "AU1 [D1_sensed n11_logic] both_logic sg13g2_and2_1_logic",
         "AU2 Q0_logic n11_logic sg13g2_inv_1_logic",
-        "Aflop1 both_logic ~CLK_sensed NULL ~tie_high NULL Q1_inverse sg13g2_dfrbpq_1_logic",
+        "Aflop1 both_logic CLK_sensed NULL ~tie_high NULL Q1_inverse sg13g2_dfrbpq_1_logic",
         "Aflop0_bridge [Q0_inverse] [Q0_drive] stage_drive",
         "Alatch0_bridge [en_latched_inverse] [en_latched_drive] stage_drive",
         "Aflop1_bridge [Q1_inverse] [Q1_drive] stage_drive",
     ]
 
 
-def test_kit_cells_that_stay(kit_cells, tmp_path):
+def test_kit_cells_and_loads(kit_cells, tmp_path):
     lines = written(kit_cells, tmp_path)
-    kit = [line for line in lines if line.startswith("X")]
-    assert kit == [
+    assert [line for line in lines if line.startswith("X")] == [
         "Xphase_gate PH CLK en_latched VDD VSS sg13g2_nand2_1",
-        "XCLK_input CLK_stage CLK VDD VSS sg13g2_inv_1 m=2.69",
-        "XD0_input D0_stage D0 VDD VSS sg13g2_inv_1 m=0.50",
-        "XRST_N_input RST_N_stage RST_N VDD VSS sg13g2_inv_1 m=2.82",
-        "XEN_input EN_stage EN VDD VSS sg13g2_inv_1 m=0.71",
-        "XD1_input D1_stage D1 VDD VSS sg13g2_inv_1 m=0.89",
+        "XCLK_load CLK VSS cparasitic c=7.71f",
+        "XD0_load D0 VSS cparasitic c=1.42f",
+        "XRST_N_load RST_N VSS cparasitic c=8.07f",
+        "XEN_load EN VSS cparasitic c=2.04f",
+        "XD1_load D1 VSS cparasitic c=2.54f",
         "Xflop0_output Q0 Q0_drive VDD VSS sg13g2_inv_1",
         "Xlatch0_output en_latched en_latched_drive VDD VSS sg13g2_inv_1",
         "Xflop1_output Q1 Q1_drive VDD VSS sg13g2_inv_1",
@@ -95,25 +94,25 @@ def test_kit_cells_that_stay(kit_cells, tmp_path):
     assert lines[-1] == ".ends phase_gate_mixed"
 
 
-def test_input_stage_carries_the_replaced_pins(kit_cells, tmp_path):
+def test_load_is_the_replaced_pins(kit_cells, tmp_path):
     lines = written(kit_cells, tmp_path)
-    stage = next(line for line in lines if line.startswith("XCLK_input"))
-    pins = 2 * 2.770 + 2.171
-    assert float(stage.split("m=")[1]) == pytest.approx(pins / mixed.STAGE_LOAD, abs=0.005)
+    load = next(line for line in lines if line.startswith("XCLK_load"))
+    assert float(load.split("c=")[1].rstrip("f")) == pytest.approx(2 * 2.770 + 2.171, abs=0.005)
 
 
 def test_delays_follow_the_liberty(kit_cells, tmp_path):
     lines = written(kit_cells, tmp_path)
     kind, flop = card(lines, "sg13g2_dfrbpq_1_logic")
     assert kind == "d_dff" and flop["ic"] == "0"
+    assert flop["rise_delay"] == flop["fall_delay"] == "1.0p"
     clock = float(re.search(r"speed\*(\S+)\}", flop["clk_delay"]).group(1))
-    rise = float(re.search(r"speed\*(\S+)\}", flop["fall_delay"]).group(1))
-    assert (clock + rise) * 1e12 + mixed.STAGES_PS == pytest.approx(156.3, abs=0.2)
+    assert clock * 1e12 + 1 + mixed.STAGES_PS == pytest.approx((156.3 + 154.3) / 2, abs=0.2)
     kind, latch = card(lines, "sg13g2_dllrq_1_logic")
-    assert kind == "d_dlatch"
+    assert kind == "d_dlatch" and latch["ic"] == "0"
     enable = float(re.search(r"speed\*(\S+)\}", latch["enable_delay"]).group(1))
-    assert enable * 1e12 + mixed.STAGES_PS + 1 == pytest.approx(157.5, abs=0.2)
-    assert latch["rise_delay"] == "1.0p"
+    assert enable * 1e12 + 1 + mixed.STAGES_PS == pytest.approx((208.6 + 157.5) / 2, abs=0.2)
+    kind, gate = card(lines, "sg13g2_and2_1_logic")
+    assert gate["rise_delay"] == "{speed*6.85e-11}" and gate["fall_delay"] == "{speed*5.89e-11}"
 
 
 def test_speed_follows_the_supply(kit_cells, tmp_path):
@@ -162,7 +161,7 @@ def test_unknown_kit_cell_fails(kit_cells, tmp_path, capsys):
           "(sg13g2_nand2_3) is not defined in the cell file")
 
 
-def test_cell_file_without_stage_fails(tmp_path, capsys):
+def test_cell_file_without_output_stage_fails(tmp_path, capsys):
     fails(["logic", str(CASES / "mixed_small.json"), "--cells", str(CASES / "netlist_cells.spice")],
           tmp_path, capsys, "no sg13g2_inv_1")
 
@@ -223,9 +222,10 @@ def test_macro_errors(change, words):
 def test_mixed_benches_hint_only_analog_nodes():
     for name in ("pattern", "disturb", "hold"):
         text = state.deck_lines(name)
-        assert "v(xmac.xctrl.clk_stage)={vdd}" in text and "v(xmac.xctrl.rst_n_stage)={vdd}" in text
-        assert not re.search(r"_(sensed|logic|inverse|drive)\)", text)
-    assert "clk_stage" not in state.deck_lines("power")
+        assert "v(xmac.xctrl.dq15_drive)={vdd}" in text and "v(xmac.xctrl.write_flag_drive)={vdd}" in text
+        assert "v(xmac.dq15)=0" in text
+        assert not re.search(r"_(sensed|logic|inverse)\)", text)
+    assert "_drive" not in state.deck_lines("power")
     assert "v(xmac.xctrl.write_flag)=0" in state.deck_lines("power")
 
 
