@@ -14,7 +14,7 @@ SUFFIX     = "_mixed"
 CLOCK_PINS = ("CLK", "GATE", "GATE_N")
 STAGE      = "sg13g2_inv_1"
 LOAD       = "cparasitic"
-STAGES_PS  = 27.0       # bridge and output stage, at tt
+STAGES_PS  = 27.0       # bridge ramp to its middle and output stage, at tt
 EDGE_PS    = 30.0       # bridge ramp into an output stage
 LEAST_PS   = 1.0        # XSPICE delays must be positive
 
@@ -102,17 +102,18 @@ def partition(top, module, subckts):
     ports = {bit for info in module.get("ports", {}).values()
              if info.get("direction") == "output" for bit in info.get("bits", [])}
 
-    changed = True
-    while changed:
-        changed = False
+    for _ in range(len(cells)):
+        added = set()
         for cell, info in cells.items():
             kind = info.get("type", "").lower()
             if cell in digital or kind not in CELLS or CELLS[kind].sequential:
                 continue
             if all(bit not in ports and loads.get(bit) and loads[bit] <= digital
                    for bit in output_bits(info)):
-                digital.add(cell)
-                changed = True
+                added.add(cell)
+        if not added:
+            break
+        digital |= added
     return digital
 
 
@@ -216,8 +217,8 @@ class Mixed:
 
         A net from the analog side keeps the load of the pins that it lost, as
         a kit capacitor of their Liberty capacitance, and a bridge reads it.
-        Kit inverters there cost a tenth more Newton iterations for their fast
-        unloaded outputs (design notes, 6.10).
+        Kit inverters in that place cost a tenth more Newton iterations
+        (design notes, 6.10).
         """
         nodes, loads, ties = {}, [], []
         for bit in self.digital_loads:
