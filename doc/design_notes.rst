@@ -870,6 +870,105 @@ ff_hot (sample 2) lost 129.9 mV of its one at the default trtol against
 126.8 mV with trtol = 1, the setting that 6.6 compared with reltol 1e-4. The
 whole-macro hold bench was not run at the default trtol.
 
+6.10 Control logic in XSPICE
+-----------------------------
+
+The control logic's kit cells were a quarter of the macro's transistors and
+of each whole-macro run. The pattern, disturb and hold benches now include
+habit_macro_mixed, a copy of the macro that habit.mixed writes with XCTRL on
+habit_ctrl_mixed, so every inner path of the macro stays as it was. The
+mixed logic is written from the same Yosys netlist as habit_ctrl. Its 17
+flip-flops and 6 latches are XSPICE d_dff and d_dlatch models, and so is the
+and2 that forms the write flag's D, whose only load is a flip-flop. The clock
+gates, the delay chain, the DEN gate and the gates that form the read and
+write enables stay kit cells. Each replaced cell's Q leaves through a
+dac_bridge into a kit sg13g2_inv_1, the output inverter of both cells, so
+the decoder, the write drivers and the enable gates see a kit cell's edge and
+drive. Each input that fed a replaced pin keeps that pin's load as a kit
+capacitor (cparasitic) of its typical Liberty capacitance, 60 fF on CLK and
+104 fF on RST_N, and an adc_bridge reads it at VDD/2. The power bench keeps
+the transistor logic, because its figure includes the logic's own power, and
+the logic's own timing is shown by the flow and its routed netlist.
+
+==================  ===========  ===========
+Transistors         habit_ctrl   mixed
+==================  ===========  ===========
+control logic       742          166
+whole macro         2,842        2,266
+==================  ===========  ===========
+
+Every model starts cleared (ic = 0) and takes no hint, so the bench states
+hint only the analog side of the logic. Each delay is the mean of the rise and
+fall of the typical Liberty arc at 18.6 ps slew and 1 fF, less 27 ps for the
+bridge ramp and the output inverter, and scales by 1.55 at 1.08 V and 0.68 at
+1.32 V, the kit's slow and fast Liberty CLK to Q against the typical. Scratch
+copies of the ctrl bench, with its stimulus and its decoder, write driver and
+sense loads, gave the delays below (ps), with no glitch, miss or wrong value
+in any run.
+
+==========  ===========  ===============  ===============  =====  =====  =====
+Corner      Logic        DQ rise / fall   AL rise / fall   RPH    WPH    DEN
+==========  ===========  ===============  ===============  =====  =====  =====
+tt          transistors  184.5 / 175.4    241.1 / 192.1    153.4  124.4  218.3
+tt          mixed        187.6 / 177.7    211.3 / 205.4    151.5  122.6  215.8
+ss_hot      transistors  279.9 / 267.0    368.7 / 290.7    227.8  185.7  332.6
+ss_hot      mixed        278.9 / 267.5    316.9 / 309.8    225.1  182.7  328.0
+ff_hot      transistors  131.4 / 129.5    173.1 / 139.8    118.6  96.1   165.0
+ff_hot      mixed        131.0 / 127.0    160.5 / 150.4    117.3  94.4   163.4
+==========  ===========  ===============  ===============  =====  =====  =====
+
+AL is timed from the falling CLK, the rest from the rising CLK. The phases come
+1 % to 1.4 % early, because a linear capacitor does not hold CLK back at
+mid-swing as the flip-flops' clock inverters do.
+
+ngspice sets trtol to 1 in any circuit with XSPICE devices, the setting that
+read pacing replaced in 6.9, so the pattern and disturb benches set
+xtrtol = 7, the default that they ran at. The hold bench keeps its trtol = 1.
+Each distinct digital edge is a breakpoint, after which ngspice restarts at a
+short step, so every arc has one delay for both directions. A 12-cycle cut
+of the pattern bench at ff_hot (scratch runs) took 1,807 time points and
+9,372 iterations with the transistor logic. With the same models, it took
+2,065 points and 10,411 iterations with kit inverters as the input stages,
+and 1,955 points and 9,435 iterations with the capacitors, which the logic
+now uses.
+
+The hold bench's deck includes the mixed logic itself, and signoff gives a
+command bench the kit cells of its listed blocks only. habit.retention
+therefore adds the kit cells that the included netlists use from the kit's
+cell file, and habit_ctrl has left the bench's list.
+
+Each bench was run with ``signoff sim`` on the tree of commit 25fcd08
+(before) and of commit d75bca0 (after; the pattern run at ff_hot on c1b0a9b,
+whose generator writes the same netlist), each pair at once, on a machine
+shared with other runs. CPU time is user and system time from
+``/usr/bin/time``.
+
+========  =======  ========================  ==============  ==============
+Bench     Corner   Figure                    Before          After
+========  =======  ========================  ==============  ==============
+pattern   ff_hot   errors, regen_points      0, 15           0, 15
+pattern   ff_hot   vpp_write_droop_mv        30.795          30.803
+pattern   ff_hot   CPU seconds               1,088           880
+pattern   ss_hot   errors, regen_points      0, 30           0, 30
+pattern   ss_hot   vpp_write_droop_mv        37.558          37.397
+pattern   ss_hot   CPU seconds               990             799
+disturb   tt       errors, bits_checked      0, 512          0, 512
+disturb   tt       CPU seconds               1,079           866
+hold      ff_hot   code, errors              7, 0            7, 0
+hold      ff_hot   retention_mid_us          86.481          86.481
+hold      ff_hot   model retention trimmed   1201 us         1201 us
+hold      ff_hot   CPU seconds               929             744
+========  =======  ========================  ==============  ==============
+
+The four runs take 4,086 CPU seconds before and 3,289 after, a fifth less.
+
+The droop at ss_hot differs by 0.16 mV. A 20-cycle cut of the bench at
+ss_hot, which holds the deepest droop (cycle 8), gives 37.558 mV and
+37.397 mV at reltol 1e-3, and 37.179 mV and 37.177 mV at reltol 1e-4, so
+the difference lies well within the 0.38 mV that the tighter setting moves
+the figure. At reltol 1e-3, the latches with their Liberty rise and fall, or
+kit inverters as the load of CLK, moved the cut to 37.29 mV and 37.28 mV.
+
 7. Model, trim and retention
 ============================
 

@@ -212,7 +212,13 @@ reason, the project's own rows too, which signoff does not judge, and
 Each bench is a plain ngspice deck in `benches/`, run at one corner by
 `make BENCH CORNER=tt` (for example `make column CORNER=ss_cold`), which calls
 `signoff sim signoff/habit.toml BENCH --corner CORNER`. The command benches
-(hold, agreement, yield, logic and flow) run the same way. The table gives the
+(hold, agreement, yield, logic and flow) run the same way. The pattern,
+disturb and hold benches run the control logic with its flip-flops and
+latches as XSPICE models, and its clock gates, delay chain and every gate
+that drives another block as kit cells (build/habit_ctrl_mixed.spice, written
+by habit/mixed.py). This takes about a fifth off each of their runs, with the
+same figures (design notes, section 6.10). The power bench keeps the
+transistor logic, whose own power its figure includes. The table gives the
 time of each bench in run C, on 8 cores with no other runs. Every run is
 single-threaded, and the time of one run is the time from its deck or command
 to its last output in the run folder.
@@ -311,7 +317,7 @@ listed below.
 
 | Bench | Corner | Steps | Figures |
 |---|---|---|---|
-| hold | ff_hot | trim on the nominal model die, then the checkerboard held for 20 us in transistors (benches/hold.sp, extracted array) at the picked code | code, errors, retention_mid_us (model), model_retention_trimmed_us |
+| hold | ff_hot | trim on the nominal model die, then the checkerboard held for 20 us in transistors (benches/hold.sp, extracted array, control logic with XSPICE flip-flops and latches) at the picked code | code, errors, retention_mid_us (model), model_retention_trimmed_us |
 | agreement | tt | the model's retention of the nominal cell at code 4, then hold_cell with its hold stepped by a factor 1.25 from that figure until a read fails, and bisected once | model_retention_us, transistor_retention_us, bracket_pct, retention_error_pct |
 | yield | ff_hot | 1000 model dies with seeds 1 to 1000, each trimmed by the procedure | dies_retaining_40us, dies_retaining_20us, worst_die_retention_us |
 
@@ -391,7 +397,7 @@ The repository is laid out as follows.
 | verif/ | the macro model, the logic testbench, the reset test and the script that runs them in Icarus |
 | layout/ | habit_array.py, the array layout script |
 | benches/ | ngspice decks, one per bench |
-| habit/ | Python package: the gate netlist writer, bench inputs and states, the overstress count, the netlist reader, the characterisation decks, the cell model, the trim procedure and the retention benches |
+| habit/ | Python package: the gate netlist writer and its mixed version with XSPICE flip-flops and latches, bench inputs and states, the overstress count, the netlist reader, the characterisation decks, the cell model, the trim procedure and the retention benches |
 | tests/ | unit tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | habit.toml, habit_array.toml, the locked limits and the pending list |
 | sweeps/ | crossings.toml, the corner crossings that `make crossings` runs outside CI |
