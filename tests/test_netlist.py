@@ -133,3 +133,25 @@ def test_unmapped_cell(kit_cells, tmp_path, capsys):
     def change(cells):
         cells["flop0"]["type"] = "$_DFF_PN0_"
     fails(mutated(tmp_path, change), kit_cells, tmp_path, capsys, "is not mapped to the kit")
+
+
+# ------------------------------------------------------------------------------
+# Cell texts and instances
+# ------------------------------------------------------------------------------
+
+def test_subckt_texts():
+    texts = netlist.subckt_texts(CASES / "netlist_cells.spice")
+    assert sorted(texts) == ["case_mux", "case_tie"]
+    assert texts["case_mux"].splitlines() == [".subckt case_mux Z S", "+ I0 I1", "+ VDD VSS", ".ends case_mux"]
+
+
+def test_subckt_without_ends_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt open A Y\nXN Y A VSS VSS sg13_lv_nmos w=1u\n")
+    with pytest.raises(netlist.NetlistError, match="has no .ends"):
+        netlist.subckt_texts(path)
+
+
+def test_instance_models():
+    text = "X1 a b\n+ VDD VSS sg13g2_inv_1 m=2\nXN y a 0 0 sg13_lv_nmos w=1u l=0.13u\nR1 a b 1k\nAX [a] [b] sense\n"
+    assert netlist.instance_models(text) == {"sg13g2_inv_1", "sg13_lv_nmos"}
