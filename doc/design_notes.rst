@@ -932,8 +932,11 @@ of the pattern bench at ff_hot (scratch runs) took 1,807 time points and
 and 1,955 points and 9,435 iterations with the capacitors, which the logic
 now uses.
 
-The hold bench's deck includes the mixed logic itself, and signoff gives a
-command bench the kit cells of its listed blocks only. habit.retention
+A short scratch deck showed first that ``signoff sim`` runs XSPICE devices
+in a subcircuit that a deck includes, and that it supplies every kit cell
+that such a subcircuit uses, sg13g2_inv_1 too. The hold bench's deck
+includes the mixed logic itself, and signoff gives a command bench the kit
+cells of its listed blocks only. habit.retention
 therefore adds the kit cells that the included netlists use from the kit's
 cell file, and habit_ctrl has left the bench's list.
 
