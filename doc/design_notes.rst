@@ -936,9 +936,9 @@ A short scratch deck showed first that ``signoff sim`` runs XSPICE devices
 in a subcircuit that a deck includes, and that it supplies every kit cell
 that such a subcircuit uses, sg13g2_inv_1 too. The hold bench's deck
 includes the mixed logic itself, and signoff gives a command bench the kit
-cells of its listed blocks only. habit.retention
-therefore adds the kit cells that the included netlists use from the kit's
-cell file, and habit_ctrl has left the bench's list.
+cells of its listed blocks only. habit.retention therefore adds the kit
+cells that the included netlists use from the kit's cell file, and
+habit_ctrl has left the bench's list.
 
 Each bench was run with ``signoff sim`` on the tree of commit 25fcd08
 (before) and of commit d75bca0 (after; the pattern run at ff_hot on c1b0a9b,
@@ -966,7 +966,8 @@ hold      ff_hot   CPU seconds               929             744
 The four runs take 4,086 CPU seconds before and 3,289 after, a fifth less.
 
 The droop at ss_hot differs by 0.16 mV. A 20-cycle cut of the bench at
-ss_hot, which holds the deepest droop (cycle 8), gives 37.558 mV and
+ss_hot (scratch copies of both run decks), which holds the deepest droop
+(cycle 8), gives 37.558 mV and
 37.397 mV at reltol 1e-3, and 37.179 mV and 37.177 mV at reltol 1e-4, so
 the difference lies well within the 0.38 mV that the tighter setting moves
 the figure. At reltol 1e-3, the latches with their Liberty rise and fall, or
