@@ -964,6 +964,17 @@ hold      ff_hot   CPU seconds               929             744
 ========  =======  ========================  ==============  ==============
 
 The four runs take 4,086 CPU seconds before and 3,289 after, a fifth less.
+On the tree of commit 7d0925c the pattern bench also reads all 512 bits
+right at the other three corners, with these figures, and the disturb bench
+reads all 512 bits right at ff_hot in 825 CPU seconds.
+
+==========  ============  ==================  ===========
+Corner      regen_points  vpp_write_droop_mv  CPU seconds
+==========  ============  ==================  ===========
+tt          20            27.457              867
+ss_cold     30            28.944              864
+fs_hot      24            35.219              856
+==========  ============  ==================  ===========
 
 The droop at ss_hot differs by 0.16 mV. A 20-cycle cut of the bench at
 ss_hot (scratch copies of both run decks), which holds the deepest droop
