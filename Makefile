@@ -35,7 +35,7 @@ $(VENV)/.installed:
 # ------------------------------------------------------------------------------
 
 STIMULI := $(patsubst %,build/stimulus/%.inc,pattern power disturb hold)
-STATES  := $(patsubst %,build/state/%_state.inc,column sense_trip access hold_cell pattern power hold disturb soa)
+STATES  := $(patsubst %,build/state/%_state.inc,column sense_trip access hold_cell pattern power hold disturb soa vpp)
 
 build: build/habit_ctrl.spice $(STIMULI) $(STATES) layout
 

@@ -4,7 +4,9 @@ HABIT VPP regulator, eight trim codes idle and under writes
 * ==============================================================================
 
 .include cells/habit_vpp.spice
+.include build/state/vpp_state.inc
 
+.param   code = 0
 .csparam vsup = {vdd}
 
 * ------------------------------------------------------------------------------
@@ -17,12 +19,12 @@ RVDD18 vdd18s vdd18  1
 VREFS  vrefs  0      {vref}
 RVREF  vrefs  vref   1k
 
-* static trim pins
-VT0    trim0s 0      0
+* static trim pins, the bits of code
+VT0    trim0s 0      {vdd*(floor(code/1)-2*floor(code/2))}
 RT0    trim0s trim0  1k
-VT1    trim1s 0      0
+VT1    trim1s 0      {vdd*(floor(code/2)-2*floor(code/4))}
 RT1    trim1s trim1  1k
-VT2    trim2s 0      0
+VT2    trim2s 0      {vdd*(floor(code/4)-2*floor(code/8))}
 RT2    trim2s trim2  1k
 
 * ------------------------------------------------------------------------------
@@ -62,12 +64,21 @@ XARR   wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 + vdd 0 habit_array
 
 * ------------------------------------------------------------------------------
+* Numerics
+* ------------------------------------------------------------------------------
+* The state include holds every storage node at VRD through each operating
+* point and hints the rows, the regulator and its trim decode at the code of
+* the parameter code. Each code is therefore set by alterparam and reset, and
+* both levels come from transient operating points, where the held storage
+* nodes apply. With only leakage on those nodes a plain operating point has a
+* singular matrix at ss_cold and ends in the transient fallback.
+
+* ------------------------------------------------------------------------------
 * Idle and write burst, code by code
 * ------------------------------------------------------------------------------
 
 .control
 set num_threads=1
-save vpp wwl15
 
 let idle_v  = vector(8)
 let avg_v   = vector(8)
@@ -79,16 +90,11 @@ let target  = 1.2 + 0.04*vector(8)
 * each code idle, then one whole write cycle at 100 MHz
 let code = 0
 while code < 8
-  let level0 = vsup*(code - 2*floor(code/2))
-  let level1 = vsup*(floor(code/2) - 2*floor(code/4))
-  let level2 = vsup*floor(code/4)
-  alter vt0 = $&level0
-  alter vt1 = $&level1
-  alter vt2 = $&level2
-  alter @vwsel[pulse] = [ 0 0 0.5n 100p 100p 4.8n 10n ]
-  alter @ipre[pwl]    = [ 0 0 100p 0 ]
-  op
-  let idle_v[code] = v(vpp)
+  alterparam code = $&code
+  reset
+  save vpp wwl15
+  tran 0.2n 0.2n
+  let idle_v[code] = v(vpp)[0]
   destroy
 
   alter @vwsel[pulse] = [ 0 $&vsup 0.5n 100p 100p 4.8n 10n ]

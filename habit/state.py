@@ -24,6 +24,9 @@ MIDDLE_CODE = 4
 VPP_BASE    = 1.20
 VPP_STEP    = 0.04
 
+# trim code taken from the deck parameter of that name
+CODE = "code"
+
 
 class StateError(Exception):
     pass
@@ -152,6 +155,13 @@ def vpp_level(code):
     return VPP_BASE + VPP_STEP * code
 
 
+def vpp_hint(code):
+    """Idle VPP of a code, or an expression of the deck parameter."""
+    if code == CODE:
+        return f"{{{VPP_BASE:.2f}+{VPP_STEP:.2f}*{CODE}}}"
+    return f"{vpp_level(code):.2f}"
+
+
 def row_hints(prefix, code):
     """Idle rows: RWL at VRD, WWL at VPP."""
     lines = []
@@ -159,7 +169,7 @@ def row_hints(prefix, code):
         base = f"{prefix}xrow.x{row}."
         lines.append(f".nodeset v({base}lsx)={{vbb+1.66}} v({base}lsy)={{vbb}} v({base}lsb)={{vbb}}"
                      f" v({base}wsb)={{vdd}} v({base}rsb)={{vdd}} v({base}rdrv)=0"
-                     f" v({prefix}rwl{row})={{vrd}} v({prefix}wwl{row})={vpp_level(code):.2f}")
+                     f" v({prefix}rwl{row})={{vrd}} v({prefix}wwl{row})={vpp_hint(code)}")
     return lines
 
 
@@ -202,7 +212,31 @@ def decoder_hints(prefix, address=0):
     return nodesets(words)
 
 
-def regulator_hints(prefix, code):
+def trim_words(stage, code):
+    """Trim decode at rest: each bit and its complement, and the one tap selected.
+
+    For the deck parameter, every level is an expression of it, and alterparam
+    with reset moves the hints with the code.
+    """
+    words = []
+    for bit in range(3):
+        if code == CODE:
+            value = f"(floor({CODE}/{2 ** bit})-2*floor({CODE}/{2 ** (bit + 1)}))"
+            high, low = f"{{vdd*{value}}}", f"{{vdd*(1-{value})}}"
+        else:
+            value = (code >> bit) & 1
+            high, low = level(value), level(1 - value)
+        words += [f"v({stage}t{bit})={high}", f"v({stage}t{bit}b)={low}"]
+    for tap in range(8):
+        if code == CODE:
+            selected, other = f"{{{CODE}=={tap}?vdd:0}}", f"{{{CODE}=={tap}?0:vdd}}"
+        else:
+            selected, other = level(tap == code), level(tap != code)
+        words += [f"v({stage}xt{tap}.sel)={selected}", f"v({stage}xt{tap}.selb)={other}"]
+    return words
+
+
+def regulator_hints(prefix, code, gate="{vdd18-0.6}"):
     """VPP regulator settled at its code: FB at VREF, trim decode static.
 
     The whole macro converges directly with every node of the loop hinted, and
@@ -212,16 +246,16 @@ def regulator_hints(prefix, code):
     """
     base = f"{prefix}xvpp."
     stage = f"{base}xstage."
-    vpp = vpp_level(code)
     if prefix:
+        vpp = vpp_level(code)
         words = [f"v(vpp)={vpp:.2f}", f"v({stage}xch.1)={vpp:.2f}",
                  f"v({base}fb)={{vref}}", f"v({base}biasp)={{vdd18-0.97}}", f"v({base}xota.tail)={{vref+0.65}}",
                  f"v({base}xota.diode)={{vref}}", f"v({base}drive)={{vref}}", f"v({base}xota.lag)={{vref}}",
-                 f"v({base}xota.xcz.1)={{vref}}", f"v({stage}gate)={{vdd18-0.6}}"]
+                 f"v({base}xota.xcz.1)={{vref}}", f"v({stage}gate)={gate}"]
         words += [f"v({stage}tap{tap})={{vref*{vpp / vpp_level(tap):.4f}}}" for tap in range(8)]
     else:
         words = [f"v({base}fb)={{vref}}", f"v({base}biasp)={{vdd18-0.95}}", f"v({base}xota.tail)={{vref+0.6}}",
-                 f"v({base}xota.diode)=0.6", f"v({stage}gate)={{vdd18-0.6}}"]
+                 f"v({base}xota.diode)=0.6", f"v({stage}gate)={gate}"]
         # OTA output at or below its level at every corner, two slow hv
         # source-gate voltages under VDD18. Left free or hinted above its
         # level, it sent ff and fs into gmin stepping (design notes, 6.8).
@@ -229,11 +263,7 @@ def regulator_hints(prefix, code):
         # soft start idle: comparator low, its switch open
         words += [f"v({base}xota.sdiv)={{vdd18*0.37}}", f"v({base}xota.scmp)={LOW}", f"v({base}xota.smir)=0.7",
                   f"v({base}xota.stail)={{vref+0.8}}", f"v({base}xota.ssd)={{vref+0.6}}"]
-    for bit in range(3):
-        value = (code >> bit) & 1
-        words += [f"v({stage}t{bit})={level(value)}", f"v({stage}t{bit}b)={level(1 - value)}"]
-    for tap in range(8):
-        words += [f"v({stage}xt{tap}.sel)={level(tap == code)}", f"v({stage}xt{tap}.selb)={level(tap != code)}"]
+    words += trim_words(stage, code)
     return nodesets(words)
 
 
@@ -267,7 +297,7 @@ def resistor_paths(subckts, name, path):
     return found
 
 
-def thermal_hints(prefix):
+def thermal_hints(prefix, sense=True):
     """Thermal node of every rppd in the sense amplifier and the regulator.
 
     The kit's rppd has a thermal node that only a tiny conductance holds; from
@@ -277,13 +307,46 @@ def thermal_hints(prefix):
     subckts = {}
     for name in ("habit_sense", "habit_vpp_ota", "habit_vpp_stage"):
         subckts.update(cells.read_cells(CELLS / f"{name}.spice"))
-    paths = resistor_paths(subckts, "habit_sense", f"{prefix}xsen.")
+    paths = resistor_paths(subckts, "habit_sense", f"{prefix}xsen.") if sense else []
     paths += resistor_paths(subckts, "habit_vpp_ota", f"{prefix}xvpp.xota.")
     paths += resistor_paths(subckts, "habit_vpp_stage", f"{prefix}xvpp.xstage.")
     return nodesets([f"v({path}.dt)=0" for path in paths])
 
 
+def banner(name):
+    return [
+        "* " + "=" * 78,
+        f"* {name}_state.inc  initial state of the {name} bench",
+        "* " + "=" * 78,
+        f"* Generated by python3 -m habit.state {name}. Do not edit.",
+        "",
+    ]
+
+
+def vpp_lines():
+    """Regulator bench: rows idle and the regulator at the deck parameter's code.
+
+    Every storage node is held at VRD, the level that the write bitlines of
+    the bench leave, through each operating point. With only leakage on them
+    the matrix is singular at ss_cold, and the plain operating point fails
+    there. The pass gate is hinted 0.7 V under VDD18, because with the average
+    write current drawn the slice hint of 0.6 V sent ss_cold into gmin
+    stepping.
+    """
+    lines = banner("vpp")
+    lines.append("* stored data, held through each operating point")
+    lines += cell_lines("", grid(lambda row, column: "{vrd}"), "{vrd}")
+    lines += ["", f"* idle rows and the regulator settled at the deck parameter {CODE}"]
+    lines += row_hints("", CODE)
+    lines += regulator_hints("", CODE, gate="{vdd18-0.7}")
+    lines += ["", "* thermal nodes of the resistors"]
+    lines += thermal_hints("", sense=False)
+    return "\n".join(lines) + "\n"
+
+
 def deck_lines(name, code=None):
+    if name == "vpp":
+        return vpp_lines()
     try:
         bench = BENCHES[name]
     except KeyError:
@@ -292,14 +355,7 @@ def deck_lines(name, code=None):
         if code not in range(8):
             raise StateError(f"no trim code {code}")
         bench = replace(bench, code=code)
-    lines = [
-        "* " + "=" * 78,
-        f"* {name}_state.inc  initial state of the {name} bench",
-        "* " + "=" * 78,
-        f"* Generated by python3 -m habit.state {name}. Do not edit.",
-        "",
-        "* stored data",
-    ]
+    lines = banner(name) + ["* stored data"]
     lines += cell_lines(bench.prefix, bench.levels, bench.reference)
     lines += ["", "* outputs and output latches"]
     lines += output_lines(bench.prefix, bench.outputs)

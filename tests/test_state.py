@@ -2,6 +2,7 @@
 # test_state.py  Bench states and operating-point hints
 # ==============================================================================
 
+import math
 import re
 
 import pytest
@@ -109,3 +110,35 @@ def test_slices_hint_the_ota_output_low_and_the_soft_start_at_rest():
     text = state.deck_lines("hold_cell")
     assert "v(xvpp.drive)={vdd18-1.4}" in text
     assert "v(xvpp.xota.scmp)=0" in text and "v(xvpp.xota.sdiv)={vdd18*0.37}" in text
+
+
+def deck_value(expression, code, vdd=1.2):
+    """Value of a hint expression of the deck parameter code."""
+    body = expression.strip("{}")
+    body = re.sub(r"code==(\d+)\?(\w+):(\w+)", r"(\2 if code == \1 else \3)", body)
+    return eval(body, {"floor": math.floor, "code": code, "vdd": vdd})
+
+
+def test_vpp_state_holds_every_storage_node_at_vrd():
+    text = state.deck_lines("vpp")
+    levels = re.findall(r"v\((xarr\.[^)]*_sn)\)=(\S+)", text)
+    assert len(levels) == state.ROWS * (state.COLUMNS + 1)
+    assert {level for _, level in levels} == {"{vrd}"}
+    assert all(line.startswith(".ic ") for line in text.splitlines() if "_sn)=" in line)
+    assert "xsen." not in text
+
+
+@pytest.mark.parametrize("code", range(8))
+def test_vpp_hints_follow_the_deck_parameter(code):
+    text = state.deck_lines("vpp")
+    hints = dict(re.findall(r"v\(([^)]+)\)=(\S+)", text))
+    for bit in range(3):
+        expected = 1.2 * ((code >> bit) & 1)
+        assert deck_value(hints[f"xvpp.xstage.t{bit}"], code) == pytest.approx(expected)
+        assert deck_value(hints[f"xvpp.xstage.t{bit}b"], code) == pytest.approx(1.2 - expected)
+    for tap in range(8):
+        assert deck_value(hints[f"xvpp.xstage.xt{tap}.sel"], code) == pytest.approx(1.2 * (tap == code))
+        assert deck_value(hints[f"xvpp.xstage.xt{tap}.selb"], code) == pytest.approx(1.2 * (tap != code))
+    assert deck_value(hints["wwl15"], code) == pytest.approx(1.20 + 0.04 * code)
+    assert hints["xvpp.xstage.gate"] == "{vdd18-0.7}"
+
