@@ -2,18 +2,24 @@ HABIT read disturb, solid ones with one zero and the inverse
 * ==============================================================================
 * disturb.sp  solid ones with one zero, then the inverse
 * ==============================================================================
-* Cycles 0 to 15 write ones everywhere but row 5, column 9, and 16 to 31 read
-* every row; 32 to 63 do the same with the inverse. Reading a row among solid
-* ones pulls every deselected RWL down through the sneak current of fifteen
-* columns, which is the case that can turn the lone zero into a one.
+* The array starts with ones everywhere but row 5, column 9, and cycles 0 to 15
+* read every row; a second run does the same with the inverse stored. Reading a
+* row among solid ones pulls every deselected RWL down through the sneak current
+* of fifteen columns, which is the case that can turn the lone zero into a one.
 
 .include cells/habit_vpp.spice
 .include cells/habit_macro.spice
 .include build/stimulus/disturb.inc
 .include build/state/disturb_state.inc
 
-.param one_level  = {vdd}
-.param zero_level = 0.3
+* Stored levels of the state include. Solid ones with one zero, or the inverse
+* with inverse = 1. Writes of the pattern at tt and ff_hot leave ones 20 to
+* 45 mV above VDD and zeros between 0.23 V and 0.33 V.
+.param inverse     = 0
+.param one_level   = {vdd+0.03}
+.param zero_level  = 0.33
+.param solid_level = {one_level+inverse*(zero_level-one_level)}
+.param lone_level  = {zero_level+inverse*(one_level-zero_level)}
 
 .csparam vsup   = {vdd}
 .csparam first  = {first_edge}
@@ -66,12 +72,13 @@ CQ15  q15 0 10f
 * ------------------------------------------------------------------------------
 * Numerics
 * ------------------------------------------------------------------------------
-* Every cell starts opposite to the first value written to it, and every
-* reference cell at zero (state include). The read pacing source of the inputs
-* puts a time point every 60 ps over the SAE edge and the StrongARM decision of
-* every read, at least 10 through each regeneration at every corner, as in the
-* pattern bench. Elsewhere the truncation error at reltol = 1e-3 and the 0.2 ns
-* step limit set the step.
+* Every cell and reference cell starts at its stored level, and every output
+* opposite to the first value read (state include). Each pattern is set by
+* alterparam and reset. The read pacing source of the inputs puts a time point
+* every 60 ps over the SAE edge and the StrongARM decision of every read, at
+* least 10 through each regeneration at every corner, as in the pattern bench.
+* Elsewhere the truncation error at reltol = 1e-3 and the 0.2 ns step limit set
+* the step.
 
 .options klu reltol=1e-3
 
@@ -81,28 +88,39 @@ CQ15  q15 0 10f
 
 .control
 set num_threads=1
-save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vpp
-let tstop = first + 64*cycle
-tran 200p $&tstop
+let tstop   = first + 16*cycle
+let pattern_errors = vector(2)
+let pattern_bits   = vector(2)
 
-let errors  = 0
-let checked = 0
-foreach n 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let tsample = first + $n*cycle + 9.5e-9
-  let row     = $n - 16*floor($n/16)
-  let inverse = floor($n/32)
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let qbit = 0.5*vsup
-    meas tran qbit find v(q$c) at=$&tsample
-    let lone    = (abs(row - 5) lt 0.5)*(abs($c - 9) lt 0.5)
-    let base    = 1 - lone
-    let expect  = base + inverse*(1 - 2*base)
-    let wrong   = (expect gt 0.5)*(qbit lt 0.8*vsup) + (expect lt 0.5)*(qbit gt 0.2*vsup)
-    let errors  = errors + wrong
-    let checked = checked + 1
+* each pattern from its own stored state
+foreach inverse 0 1
+  alterparam inverse = $inverse
+  reset
+  save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vpp
+  tran 200p $&tstop
+
+  let wrong_bits = 0
+  let read_bits  = 0
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let tsample = first + $row*cycle + 9.5e-9
+    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let qbit = 0.5*vsup
+      meas tran qbit find v(q$c) at=$&tsample
+      let lone   = (abs($row - 5) lt 0.5)*(abs($c - 9) lt 0.5)
+      let base   = 1 - lone
+      let expect = base + $inverse*(1 - 2*base)
+      let wrong  = (expect gt 0.5)*(qbit lt 0.8*vsup) + (expect lt 0.5)*(qbit gt 0.2*vsup)
+      let wrong_bits = wrong_bits + wrong
+      let read_bits  = read_bits + 1
+    end
   end
+  let pattern_errors[$inverse] = wrong_bits
+  let pattern_bits[$inverse]   = read_bits
+  destroy
 end
 
+let errors  = pattern_errors[0] + pattern_errors[1]
+let checked = pattern_bits[0] + pattern_bits[1]
 echo "errors = $&errors"
 echo "bits_checked = $&checked"
 .endc

@@ -60,8 +60,15 @@ def column_data(row, column):
     return ONE
 
 
-def disturb_first(row, column):
-    return 0 if (row, column) == (5, 9) else 1
+# disturb levels, set by the deck parameter inverse
+SOLID   = "{solid_level}"
+LONE    = "{lone_level}"
+INVERSE = "inverse"
+
+
+def disturb_data(row, column):
+    """Solid ones with a zero at row 5, column 9, or the inverse."""
+    return LONE if (row, column) == (5, 9) else SOLID
 
 
 @dataclass(frozen=True)
@@ -84,7 +91,9 @@ def checkerboard_levels():
 
 # Outputs start opposite to the first value read, so a read that does not
 # happen counts as an error. Cells start opposite to the first value written,
-# so a write that does not happen shows.
+# so a write that does not happen shows. The disturb bench writes nothing: its
+# cells and reference cells start at the levels that writes leave, and the deck
+# parameter inverse picks the pattern.
 BENCHES = {
     "column":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12, decoder=False),
     "sense_trip": Bench("", grid(lambda row, column: ZERO), ONE, [0] * 16),
@@ -94,8 +103,7 @@ BENCHES = {
     "pattern":    Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
     "power":      Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
     "hold":       Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
-    "disturb":    Bench("xmac.", grid(lambda row, column: opposite(disturb_first(row, column))), ZERO,
-                        [0] * 16),
+    "disturb":    Bench("xmac.", grid(disturb_data), ONE, [INVERSE] * 16),
     "soa":        Bench("xmac.", grid(lambda row, column: HIGH if checkerboard_bit(row, column) else LOW),
                         HIGH, [0] * 16, code=7),
 }
@@ -130,12 +138,19 @@ def cell_lines(prefix, levels, reference):
     return [".ic " + " ".join(group) for group in chunks(words)]
 
 
+def output_levels(bit):
+    """Output and its complement for a bit of 0, 1 or the deck parameter inverse."""
+    if bit == INVERSE:
+        return f"{{vdd*{INVERSE}}}", f"{{vdd*(1-{INVERSE})}}"
+    return (HIGH, LOW) if bit else (LOW, HIGH)
+
+
 def output_lines(prefix, bits):
-    if len(bits) != COLUMNS or any(bit not in (0, 1) for bit in bits):
-        raise StateError("the outputs need 16 bits of 0 or 1")
+    if len(bits) != COLUMNS or any(bit not in (0, 1, INVERSE) for bit in bits):
+        raise StateError("the outputs need 16 bits of 0, 1 or inverse")
     words = []
     for column, bit in enumerate(bits):
-        level, complement = (HIGH, LOW) if bit else (LOW, HIGH)
+        level, complement = output_levels(bit)
         words.append(f"v(q{column})={level}")
         words.append(f"v({prefix}xsen.xs{column}.xla.qi)={level}")
         words.append(f"v({prefix}xsen.xs{column}.xla.qb)={complement}")

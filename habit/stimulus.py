@@ -64,15 +64,8 @@ def power():
 
 
 def disturb():
-    """Solid ones with a zero at row 5, column 9, then the inverse."""
-    ones = (1 << COLUMNS) - 1
-    cycles = []
-    for inverse in (0, 1):
-        for row in range(ROWS):
-            word = ones ^ (1 << 9) if row == 5 else ones
-            cycles.append(Cycle(1, 1, row, word ^ ones if inverse else word))
-        cycles += [Cycle(1, 0, row, 0) for row in range(ROWS)]
-    return cycles
+    """Every row read once, under each pattern that the bench state stores."""
+    return [Cycle(1, 0, row, 0) for row in range(ROWS)]
 
 
 def hold():

@@ -142,3 +142,23 @@ def test_vpp_hints_follow_the_deck_parameter(code):
     assert deck_value(hints["wwl15"], code) == pytest.approx(1.20 + 0.04 * code)
     assert hints["xvpp.xstage.gate"] == "{vdd18-0.7}"
 
+
+def test_disturb_stores_the_lone_bit_and_writes_nothing():
+    text = state.deck_lines("disturb")
+    levels = dict(re.findall(r"v\((xmac\.xarr\.[^)]*_sn)\)=(\S+)", text))
+    assert levels["xmac.xarr.xr5_xc9_sn"] == "{lone_level}"
+    assert levels["xmac.xarr.xr5_xc8_sn"] == "{solid_level}"
+    assert levels["xmac.xarr.xr4_xc9_sn"] == "{solid_level}"
+    assert levels["xmac.xarr.xr5_xcr_sn"] == state.ONE
+    assert list(levels.values()).count("{lone_level}") == 1
+
+
+def test_disturb_outputs_start_opposite_to_the_first_read_of_each_pattern():
+    text = state.deck_lines("disturb")
+    assert "v(q0)={vdd*inverse}" in text
+    assert "v(xmac.xsen.xs9.xla.qb)={vdd*(1-inverse)}" in text
+
+
+def test_outputs_take_only_bits_or_the_pattern_parameter():
+    with pytest.raises(StateError):
+        state.output_lines("", ["code"] + [0] * 15)

@@ -25,11 +25,9 @@ def test_pattern_order():
     assert cycles[35] == Cycle(1, 1, 3, 0xAAAA)
 
 
-def test_disturb_lone_bit():
+def test_disturb_reads_every_row_once():
     cycles = stimulus.disturb()
-    assert cycles[5].data == 0xFFFF ^ (1 << 9)
-    assert cycles[4].data == 0xFFFF
-    assert cycles[32 + 5].data == 1 << 9
+    assert cycles == [Cycle(1, 0, row, 0) for row in range(16)]
 
 
 def test_change_falls_in_high_phase_before_its_edge():
