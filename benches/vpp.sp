@@ -71,7 +71,10 @@ XARR   wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 * the parameter code. Each code is therefore set by alterparam and reset, and
 * both levels come from transient operating points, where the held storage
 * nodes apply. With only leakage on those nodes a plain operating point has a
-* singular matrix at ss_cold and ends in the transient fallback.
+* singular matrix at ss_cold and ends in the transient fallback. KLU, as in the
+* whole-macro benches, takes half the analysis time of the default solver here.
+
+.options klu
 
 * ------------------------------------------------------------------------------
 * Idle and write burst, code by code
