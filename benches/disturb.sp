@@ -12,9 +12,9 @@ HABIT read disturb, solid ones with one zero and the inverse
 .include build/stimulus/disturb.inc
 .include build/state/disturb_state.inc
 
-* Stored levels of the state include. Solid ones with one zero, or the inverse
-* with inverse = 1. Writes of the pattern at tt and ff_hot leave ones 20 to
-* 45 mV above VDD and zeros between 0.23 V and 0.33 V.
+* Stored levels of the state include, solid ones with one zero or, with
+* inverse = 1, the inverse. Writes of the two patterns at tt and ff_hot left
+* ones 22 to 47 mV above VDD and zeros between 0.23 V and 0.33 V.
 .param inverse     = 0
 .param one_level   = {vdd+0.03}
 .param zero_level  = 0.33

@@ -696,9 +696,9 @@ regulator's main levels, and the operating point converges in 34 to 43
 iterations at tt, ss_hot and ss_cold. At ff_hot and fs_hot it still needs
 gmin stepping; the cause is in 6.8.
 
-The vpp and loop benches have no bench state. In the clean-clone run of the
-README, signoff notes that their operating points converged only by
-ngspice's transient fallback. The vpp bench takes its idle levels from those
+The loop bench has no bench state, and the vpp bench had none until 6.12. In
+the clean-clone run of the README, signoff notes that their operating points
+converged only by ngspice's transient fallback. The vpp bench takes its idle levels from those
 operating points and its write figures from transients that start at them,
 and both benches meet their rows.
 
@@ -721,7 +721,7 @@ changes the code with alter inside one circuit. At ss_cold the idle VPP of
 code 0 from the fallback, 1.19645887 V, lies 0.7 uV from two solved
 operating points, about one unit of the last printed digit. The vpp bench
 therefore still takes the fallback, at 239 CPU seconds (tt) and 295 CPU
-seconds (ss_cold) for eight codes.
+seconds (ss_cold) for eight codes. Section 6.12 has the start that replaced it.
 
 6.3 Operating points of the slice and macro benches
 ---------------------------------------------------
@@ -869,6 +869,147 @@ for. The hold benches keep it too, because the held levels moved: hold_cell at
 ff_hot (sample 2) lost 129.9 mV of its one at the default trtol against
 126.8 mV with trtol = 1, the setting that 6.6 compared with reltol 1e-4. The
 whole-macro hold bench was not run at the default trtol.
+
+6.12 Disturb from the bench state, vpp operating point, power window
+--------------------------------------------------------------------
+
+**Disturb.** The bench wrote solid ones with a zero at row 5, column 9 in
+16 cycles, read the 16 rows, wrote the inverse and read again, 64 cycles in
+one transient. The two patterns now come from the bench state. The deck
+parameter inverse picks the pattern of the state include, alterparam and
+reset start the second transient, and each transient reads the 16 rows in
+16 cycles with the read pacing of 6.9. Every output starts opposite to the
+first value of its pattern, so a read that does not happen still counts as
+an error. The writes themselves are still checked by the pattern bench at
+every corner.
+
+The state levels follow what the writes left. A scratch copy of the old
+deck with its 32 write cycles alone (tree of commit 25fcd08, code 4) left the
+levels below, 0.5 ns before the first read of each pattern. The state holds
+ones at VDD + 30 mV and zeros at 0.33 V, and the reference cells at the level
+of a one.
+
+============================  ===========  ===========  ===========  ===========
+Storage node (V)              tt, first    tt, inverse  ff_hot,      ff_hot,
+                                                        first        inverse
+============================  ===========  ===========  ===========  ===========
+row 5, column 9 (lone cell)   0.331        1.221        0.271        1.342
+row 5, column 8               1.239        0.302        1.363        0.234
+row 4, column 9               1.222        0.320        1.343        0.257
+row 0, column 0               1.238        0.300        1.361        0.231
+row 15, column 15             1.230        0.312        1.355        0.247
+reference, rows 0, 5 and 15   1.236-1.244  1.237        1.361-1.367  1.360-1.364
+state, lone cell              0.33         1.23         0.33         1.35
+state, other data cells       1.23         0.33         1.35         0.33
+state, reference cells        1.23         1.23         1.35         1.35
+============================  ===========  ===========  ===========  ===========
+
+Both runs of each corner were started together with ``signoff sim`` from two
+worktrees, on a machine shared with other runs. CPU seconds are user time from
+``/usr/bin/time``.
+
+======  =============================  ===============  ===============
+Corner  errors, bits_checked            before, CPU s    after, CPU s
+        (before and after)              (25fcd08)        (8f403c5)
+======  =============================  ===============  ===============
+tt      0 of 512, 0 of 512              1007             647
+ff_hot  0 of 512, 0 of 512              1115             734
+======  =============================  ===============  ===============
+
+The 32 read cycles keep their cost: the saving is the 32 write cycles, about
+a third of the run.
+
+**vpp.** The plain operating point of the vpp bench failed for two reasons,
+seen in hand runs of its deck at every corner (scratch copies of the tree of
+commit 25fcd08). The 272 storage nodes make the matrix singular at ss_cold
+(6.2), and with them held the regulator alone still needs gmin stepping
+unless its trim decode and pass gate start near their levels. The fixes are
+bench-side only.
+
+* The new vpp state include holds every storage node at VRD with .ic, the
+  level that the bench's write bitlines leave. A plain ``op`` does not apply
+  .ic, so the idle level of each code is now the operating point of a
+  0.2 ns transient, and the burst keeps its own. With ``rshunt`` in place of
+  the held nodes, 1e13 ohm still left one storage node at tt swinging between
+  0.23 V and 0.25 V from one iteration to the next, the rounding noise of 6.2.
+* The rows, the regulator and its trim decode are hinted at the code of the
+  deck parameter code, as expressions of it. Each code is set by alterparam
+  and reset. Without the trim decode hints, every code needed gmin stepping.
+* The pass gate is hinted 0.7 V under VDD18 in place of the 0.6 V of the
+  slices. The pass device's source-gate voltage is 0.46 V (ff_hot) to 0.68 V
+  (ss_cold), and at ss_cold with the 9 uA of IPRE drawn the 0.6 V hint sent
+  the burst's operating point into gmin stepping.
+* The bench uses KLU, which halves the analysis time of the default solver
+  here.
+
+Every one of the 80 operating points (five corners, eight codes, idle and
+burst) then converged without gmin stepping or the fallback. An idle
+transient takes 145 to 162 Newton iterations in all, of which 38 were the
+operating point at ff_hot, code 7. The old deck at ss_cold reached 11 of its
+16 operating points through the transient fallback and the other 5 by gmin
+stepping, and at ff_hot all 16 by gmin stepping.
+
+At the bench's reltol = 1e-4 the figures of the two decks differ by up to
+15 uV. A run of each deck at reltol = 1e-5 (scratch copies of the run decks
+with that one setting changed) moves them by 15 to 25 uV and brings the two
+within 1 uV of each other. The idle levels of the new deck lie 10 to 11 uV
+below the old ones at ss_cold and within 0.2 uV at ff_hot, and at
+reltol = 1e-5 within 1 uV at both corners. The README gives these rows to
+0.1 mV.
+
+=======  =============================  ===========  ===========  ============  ============
+Corner   Figure                         before       after        before, 1e-5  after, 1e-5
+=======  =============================  ===========  ===========  ============  ============
+ss_cold  step_min_mv                    39.3         39.3         39.301        39.301
+ss_cold  step_max_mv                    39.7174      39.7171      39.7174       39.7174
+ss_cold  error_max_mv                   10.582       10.593       10.567        10.568
+ff_hot   step_min_mv                    40.058       40.055       40.056        40.055
+ff_hot   step_max_mv                    40.3916      40.3916      40.3916       40.3916
+ff_hot   error_max_mv                   7.620        7.635        7.643         7.643
+both     nonmonotonic_steps, missed     0, 0         0, 0         0, 0          0, 0
+ss_cold  CPU s (signoff sim, together)  284          65
+ff_hot   CPU s (signoff sim, together)  78           68
+=======  =============================  ===========  ===========  ============  ============
+
+The new deck also took 70 s at tt, 67 s at ss_hot and 78 s at fs_hot, with no
+stepping. The burst figures depend on the time step at the level of these
+differences: in a scratch copy of the new deck at ff_hot, a 20 ps step limit
+in place of 0.2 ns raised the burst averages by up to 36 uV. The cause was
+not looked for.
+
+**Power.** A shorter window does not hold the figure, so the power bench
+keeps its 32 cycles and trtol = 1. A scratch copy of the deck at tt (tree of commit
+25fcd08, with measures added after the transient) printed the average of every
+write and read pair. VPP falls 11 mV over the first four pairs and is back at
+its idle level only at the end of the run, but the power does not follow it.
+It falls from 0.766 mW in the first four pairs to 0.756 mW in the last four,
+because each write replaces a row of the bench state, whose ones sit at VDD,
+by written ones about 30 mV higher. The deselected ones then pass more sneak
+current from the idle RWL level into the read bitlines, so VRD delivers more
+and the clamps draw less from VDD18. A second copy with the state's ones at
+VDD + 30 mV, zeros at 0.31 V and the reference cells at a one drew 13 uW from
+VRD from the first pair on.
+
+==========================  ===========  ===========  ===========  ===========
+Pairs (write and read)      0 to 3       4 to 7       8 to 11      12 to 15
+==========================  ===========  ===========  ===========  ===========
+total (mW)                  0.7662       0.7652       0.7614       0.7560
+VDD18 (mW)                  0.4566       0.4526       0.4470       0.4435
+VRD (uW)                    6.52         9.42         11.37        12.81
+VPP at the start (V)        1.3593       1.3495       1.3545       1.3576
+total, written levels (mW)  0.7550       0.7577
+==========================  ===========  ===========  ===========  ===========
+
+The last pair reads 0.751 mW, low because no input changes for a following
+cycle fall inside the window. Eight pairs from the written levels average
+0.7558 mW (0.7563 mW at reltol = 1e-4) in 415 CPU seconds against 854 s for
+the bench, but that is 0.8 % under the bench's 0.7617 mW, while a run of the
+bench at reltol = 1e-4 moves its average by 0.03 %, to 0.7619 mW (VDD
+0.2962 to 0.2968 mW, VDD18 0.4496 to 0.4495 mW, 1870 CPU seconds). The
+bench's figure includes the rewriting of the state's levels, which no short
+window keeps. At the default trtol the same copy gave 0.7597 mW, as in 6.9.
+Its input power fell by a quarter there, as if the current spikes of the
+input edges were integrated between too few time points.
 
 7. Model, trim and retention
 ============================
