@@ -971,8 +971,8 @@ ss_cold  CPU s (signoff sim, together)  284          65
 ff_hot   CPU s (signoff sim, together)  78           68
 =======  =============================  ===========  ===========  ============  ============
 
-The new deck also took 70 s at tt, 67 s at ss_hot and 78 s at fs_hot, with no
-stepping. The burst figures depend on the time step at the level of these
+The new deck also took 70 s at tt, 67 s at ss_hot and 78 s at fs_hot, and it
+ran at the four corners of sweeps/crossings.toml, all with no stepping. The burst figures depend on the time step at the level of these
 differences: in a scratch copy of the new deck at ff_hot, a 20 ps step limit
 in place of 0.2 ns raised the burst averages by up to 36 uV. The cause was
 not looked for.
