@@ -696,9 +696,9 @@ regulator's main levels, and the operating point converges in 34 to 43
 iterations at tt, ss_hot and ss_cold. At ff_hot and fs_hot it still needs
 gmin stepping; the cause is in 6.8.
 
-The vpp and loop benches have no bench state. In the clean-clone run of the
-README, signoff notes that their operating points converged only by
-ngspice's transient fallback. The vpp bench takes its idle levels from those
+The loop bench has no bench state, and the vpp bench had none until 6.12. In
+the clean-clone run of the README, signoff notes that their operating points
+converged only by ngspice's transient fallback. The vpp bench takes its idle levels from those
 operating points and its write figures from transients that start at them,
 and both benches meet their rows.
 
@@ -721,7 +721,7 @@ changes the code with alter inside one circuit. At ss_cold the idle VPP of
 code 0 from the fallback, 1.19645887 V, lies 0.7 uV from two solved
 operating points, about one unit of the last printed digit. The vpp bench
 therefore still takes the fallback, at 239 CPU seconds (tt) and 295 CPU
-seconds (ss_cold) for eight codes.
+seconds (ss_cold) for eight codes. Section 6.12 has the start that replaced it.
 
 6.3 Operating points of the slice and macro benches
 ---------------------------------------------------
@@ -873,6 +873,143 @@ ff_hot (sample 2) lost 129.9 mV of its one at the default trtol against
 126.8 mV with trtol = 1, the setting that 6.6 compared with reltol 1e-4. The
 whole-macro hold bench was not run at the default trtol.
 
+6.10 Control logic in XSPICE
+-----------------------------
+
+The control logic's kit cells were a quarter of the macro's transistors and
+of each whole-macro run. The pattern, disturb and hold benches now include
+habit_macro_mixed, a copy of the macro that habit.mixed writes with XCTRL on
+habit_ctrl_mixed, so every inner path of the macro stays as it was. The
+mixed logic is written from the same Yosys netlist as habit_ctrl. Its 17
+flip-flops and 6 latches are XSPICE d_dff and d_dlatch models, and so is the
+and2 that forms the write flag's D, whose only load is a flip-flop. The clock
+gates, the delay chain, the DEN gate and the gates that form the read and
+write enables stay kit cells. Each replaced cell's Q leaves through a
+dac_bridge into a kit sg13g2_inv_1, the output inverter of both cells, so
+the decoder, the write drivers and the enable gates see a kit cell's edge and
+drive. Each input that fed a replaced pin keeps that pin's load as a kit
+capacitor (cparasitic) of its typical Liberty capacitance, 60 fF on CLK and
+104 fF on RST_N, and an adc_bridge reads it at VDD/2. The power bench keeps
+the transistor logic, because its figure includes the logic's own power, and
+the logic's own timing is shown by the flow and its routed netlist.
+
+==================  ===========  ===========
+Transistors         habit_ctrl   mixed
+==================  ===========  ===========
+control logic       742          166
+whole macro         2,842        2,266
+==================  ===========  ===========
+
+Every model starts cleared (ic = 0) and takes no hint, so the bench states
+hint only the analog side of the logic. Each delay is the mean of the rise and
+fall of the typical Liberty arc at 18.6 ps slew and 1 fF, less 27 ps for the
+bridge ramp and the output inverter, and scales by 1.55 at 1.08 V and 0.68 at
+1.32 V, the kit's slow and fast Liberty CLK to Q against the typical. Scratch
+copies of the ctrl bench, with its stimulus and its decoder, write driver and
+sense loads, gave the delays below (ps), with no glitch, miss or wrong value
+in any run.
+
+==========  ===========  ===============  ===============  =====  =====  =====
+Corner      Logic        DQ rise / fall   AL rise / fall   RPH    WPH    DEN
+==========  ===========  ===============  ===============  =====  =====  =====
+tt          transistors  184.5 / 175.4    241.1 / 192.1    153.4  124.4  218.3
+tt          mixed        187.6 / 177.7    211.3 / 205.4    151.5  122.6  215.8
+ss_hot      transistors  279.9 / 267.0    368.7 / 290.7    227.8  185.7  332.6
+ss_hot      mixed        278.9 / 267.5    316.9 / 309.8    225.1  182.7  328.0
+ff_hot      transistors  131.4 / 129.5    173.1 / 139.8    118.6  96.1   165.0
+ff_hot      mixed        131.0 / 127.0    160.5 / 150.4    117.3  94.4   163.4
+==========  ===========  ===============  ===============  =====  =====  =====
+
+AL is timed from the falling CLK, the rest from the rising CLK. The phases come
+1 % to 1.4 % early, because a linear capacitor does not hold CLK back at
+mid-swing as the flip-flops' clock inverters do.
+
+ngspice sets trtol to 1 in any circuit with XSPICE devices, the setting that
+read pacing replaced in 6.9, so the pattern and disturb benches set
+xtrtol = 7, the default that they ran at. The hold bench keeps its trtol = 1.
+Each distinct digital edge is a breakpoint, after which ngspice restarts at a
+short step, so every arc has one delay for both directions. A 12-cycle cut
+of the pattern bench at ff_hot (scratch runs) took 1,807 time points and
+9,372 iterations with the transistor logic. With the same models, it took
+2,065 points and 10,411 iterations with kit inverters as the input stages,
+and 1,955 points and 9,435 iterations with the capacitors, which the logic
+now uses.
+
+A short scratch deck showed first that ``signoff sim`` runs XSPICE devices
+in a subcircuit that a deck includes, and that it supplies every kit cell
+that such a subcircuit uses, sg13g2_inv_1 too. The hold bench's deck
+includes the mixed logic itself, and signoff gives a command bench the kit
+cells of its listed blocks only. habit.retention therefore adds the kit
+cells that the included netlists use from the kit's cell file, and
+habit_ctrl has left the bench's list.
+
+Each bench was run with ``signoff sim`` on the tree of commit 25fcd08
+(before) and of commit d75bca0 (after; the pattern run at ff_hot on c1b0a9b,
+whose generator writes the same netlist), each pair at once, on a machine
+shared with other runs. CPU time is user and system time from
+``/usr/bin/time``.
+
+========  =======  ========================  ==============  ==============
+Bench     Corner   Figure                    Before          After
+========  =======  ========================  ==============  ==============
+pattern   ff_hot   errors, regen_points      0, 15           0, 15
+pattern   ff_hot   vpp_write_droop_mv        30.795          30.803
+pattern   ff_hot   CPU seconds               1,088           880
+pattern   ss_hot   errors, regen_points      0, 30           0, 30
+pattern   ss_hot   vpp_write_droop_mv        37.558          37.397
+pattern   ss_hot   CPU seconds               990             799
+disturb   tt       errors, bits_checked      0, 512          0, 512
+disturb   tt       CPU seconds               1,079           866
+hold      ff_hot   code, errors              7, 0            7, 0
+hold      ff_hot   retention_mid_us          86.481          86.481
+hold      ff_hot   model retention trimmed   1201 us         1201 us
+hold      ff_hot   CPU seconds               929             744
+========  =======  ========================  ==============  ==============
+
+The four runs take 4,086 CPU seconds before and 3,289 after, a fifth less.
+On the tree of commit 7d0925c the pattern bench also reads all 512 bits
+right at the other three corners, with these figures, and the disturb bench
+reads all 512 bits right at ff_hot in 825 CPU seconds.
+
+==========  ============  ==================  ===========
+Corner      regen_points  vpp_write_droop_mv  CPU seconds
+==========  ============  ==================  ===========
+tt          20            27.457              867
+ss_cold     30            28.944              864
+fs_hot      24            35.219              856
+==========  ============  ==================  ===========
+
+The droop at ss_hot differs by 0.16 mV. A 20-cycle cut of the bench at
+ss_hot (scratch copies of both run decks), which holds the deepest droop
+(cycle 8), gives 37.558 mV and
+37.397 mV at reltol 1e-3, and 37.179 mV and 37.177 mV at reltol 1e-4, so
+the difference lies well within the 0.38 mV that the tighter setting moves
+the figure. At reltol 1e-3, the latches with their Liberty rise and fall, or
+kit inverters as the load of CLK, moved the cut to 37.29 mV and 37.28 mV.
+
+6.11 Slice benches with fewer periphery instances
+-------------------------------------------------
+
+The column, access, sense_trip and hold_cell benches held the whole periphery
+beside the extracted array, although most of its columns only load the word
+lines. The sense amplifier is now habit_sense_bias (clamp replica and its
+capacitor, preamplifier tail mirror, the eight reference front ends, load rail
+switch, RPH delays and the SAE and CEN timing) and sixteen habit_sense_column,
+and the write drivers are habit_wdrv_enable and seventeen habit_wdrv_col, with
+exactly the devices and nets they had. habit_sense_front is a cell of its own,
+because the data column and the shared part both hold it. These leaves are
+the listed cells, and habit_sense and habit_wdrv are parents that the decks
+include, as habit_vpp is. SAE, VCLAMP and SR stay nets of habit_sense itself
+and the columns keep their names, so the whole-macro probes keep their paths.
+
+Each slice deck keeps the columns under test, their neighbours, column 15
+beside the reference and the reference column, each with its own sense and
+write column. The other columns share one habit_sense_column and one
+habit_wdrv_col with m set to their number, on their read and write bitlines
+tied together at the array's ports. The extracted array, the row drivers, the
+regulator and the shared part stay whole. An m instance counts once below.
+
+==========  ======================  ========  ==========  =========
 Bench       Own columns             Shared    MOS before  MOS after
 ==========  ======================  ========  ==========  =========
 column      0 to 4, 15, reference   5 to 14   1,848       1,452
@@ -1084,144 +1221,178 @@ minutes in column's 125 runs and 24.4 in hold_cell's 40, of 229 in all, so
 the change saves about 6 minutes there, 4 in hold_cell and 1 in sense_trip.
 The machine was shared with other runs throughout, and single figures scatter
 by about a tenth.
-=======
-6.10 Control logic in XSPICE
------------------------------
 
-The control logic's kit cells were a quarter of the macro's transistors and
-of each whole-macro run. The pattern, disturb and hold benches now include
-habit_macro_mixed, a copy of the macro that habit.mixed writes with XCTRL on
-habit_ctrl_mixed, so every inner path of the macro stays as it was. The
-mixed logic is written from the same Yosys netlist as habit_ctrl. Its 17
-flip-flops and 6 latches are XSPICE d_dff and d_dlatch models, and so is the
-and2 that forms the write flag's D, whose only load is a flip-flop. The clock
-gates, the delay chain, the DEN gate and the gates that form the read and
-write enables stay kit cells. Each replaced cell's Q leaves through a
-dac_bridge into a kit sg13g2_inv_1, the output inverter of both cells, so
-the decoder, the write drivers and the enable gates see a kit cell's edge and
-drive. Each input that fed a replaced pin keeps that pin's load as a kit
-capacitor (cparasitic) of its typical Liberty capacitance, 60 fF on CLK and
-104 fF on RST_N, and an adc_bridge reads it at VDD/2. The power bench keeps
-the transistor logic, because its figure includes the logic's own power, and
-the logic's own timing is shown by the flow and its routed netlist.
+6.12 Disturb from the bench state, vpp operating point, power window
+--------------------------------------------------------------------
 
-==================  ===========  ===========
-Transistors         habit_ctrl   mixed
-==================  ===========  ===========
-control logic       742          166
-whole macro         2,842        2,266
-==================  ===========  ===========
+**Disturb.** The bench wrote solid ones with a zero at row 5, column 9 in
+16 cycles, read the 16 rows, wrote the inverse and read again, 64 cycles in
+one transient. The two patterns now come from the bench state. The deck
+parameter inverse picks the pattern of the state include, alterparam and
+reset start the second transient, and each transient reads the 16 rows in
+16 cycles with the read pacing of 6.9. Every output starts opposite to the
+first value of its pattern, so a read that does not happen still counts as
+an error. The writes themselves are still checked by the pattern bench at
+every corner.
 
-Every model starts cleared (ic = 0) and takes no hint, so the bench states
-hint only the analog side of the logic. Each delay is the mean of the rise and
-fall of the typical Liberty arc at 18.6 ps slew and 1 fF, less 27 ps for the
-bridge ramp and the output inverter, and scales by 1.55 at 1.08 V and 0.68 at
-1.32 V, the kit's slow and fast Liberty CLK to Q against the typical. Scratch
-copies of the ctrl bench, with its stimulus and its decoder, write driver and
-sense loads, gave the delays below (ps), with no glitch, miss or wrong value
-in any run.
+The state levels follow what the writes left. A scratch copy of the old
+deck with its 32 write cycles alone (tree of commit 25fcd08, code 4) left the
+levels below, 0.5 ns before the first read of each pattern. The state holds
+ones at VDD + 30 mV and zeros at 0.33 V, and the reference cells at the level
+of a one.
 
-==========  ===========  ===============  ===============  =====  =====  =====
-Corner      Logic        DQ rise / fall   AL rise / fall   RPH    WPH    DEN
-==========  ===========  ===============  ===============  =====  =====  =====
-tt          transistors  184.5 / 175.4    241.1 / 192.1    153.4  124.4  218.3
-tt          mixed        187.6 / 177.7    211.3 / 205.4    151.5  122.6  215.8
-ss_hot      transistors  279.9 / 267.0    368.7 / 290.7    227.8  185.7  332.6
-ss_hot      mixed        278.9 / 267.5    316.9 / 309.8    225.1  182.7  328.0
-ff_hot      transistors  131.4 / 129.5    173.1 / 139.8    118.6  96.1   165.0
-ff_hot      mixed        131.0 / 127.0    160.5 / 150.4    117.3  94.4   163.4
-==========  ===========  ===============  ===============  =====  =====  =====
+============================  ===========  ===========  ===========  ===========
+Storage node (V)              tt, first    tt, inverse  ff_hot,      ff_hot,
+                                                        first        inverse
+============================  ===========  ===========  ===========  ===========
+row 5, column 9 (lone cell)   0.331        1.221        0.271        1.342
+row 5, column 8               1.239        0.302        1.363        0.234
+row 4, column 9               1.222        0.320        1.343        0.257
+row 0, column 0               1.238        0.300        1.361        0.231
+row 15, column 15             1.230        0.312        1.355        0.247
+reference, rows 0, 5 and 15   1.236-1.244  1.237        1.361-1.367  1.360-1.364
+state, lone cell              0.33         1.23         0.33         1.35
+state, other data cells       1.23         0.33         1.35         0.33
+state, reference cells        1.23         1.23         1.35         1.35
+============================  ===========  ===========  ===========  ===========
 
-AL is timed from the falling CLK, the rest from the rising CLK. The phases come
-1 % to 1.4 % early, because a linear capacitor does not hold CLK back at
-mid-swing as the flip-flops' clock inverters do.
-
-ngspice sets trtol to 1 in any circuit with XSPICE devices, the setting that
-read pacing replaced in 6.9, so the pattern and disturb benches set
-xtrtol = 7, the default that they ran at. The hold bench keeps its trtol = 1.
-Each distinct digital edge is a breakpoint, after which ngspice restarts at a
-short step, so every arc has one delay for both directions. A 12-cycle cut
-of the pattern bench at ff_hot (scratch runs) took 1,807 time points and
-9,372 iterations with the transistor logic. With the same models, it took
-2,065 points and 10,411 iterations with kit inverters as the input stages,
-and 1,955 points and 9,435 iterations with the capacitors, which the logic
-now uses.
-
-A short scratch deck showed first that ``signoff sim`` runs XSPICE devices
-in a subcircuit that a deck includes, and that it supplies every kit cell
-that such a subcircuit uses, sg13g2_inv_1 too. The hold bench's deck
-includes the mixed logic itself, and signoff gives a command bench the kit
-cells of its listed blocks only. habit.retention therefore adds the kit
-cells that the included netlists use from the kit's cell file, and
-habit_ctrl has left the bench's list.
-
-Each bench was run with ``signoff sim`` on the tree of commit 25fcd08
-(before) and of commit d75bca0 (after; the pattern run at ff_hot on c1b0a9b,
-whose generator writes the same netlist), each pair at once, on a machine
-shared with other runs. CPU time is user and system time from
+Both runs of each corner were started together with ``signoff sim`` from two
+worktrees, on a machine shared with other runs. CPU seconds are user time from
 ``/usr/bin/time``.
 
-========  =======  ========================  ==============  ==============
-Bench     Corner   Figure                    Before          After
-========  =======  ========================  ==============  ==============
-pattern   ff_hot   errors, regen_points      0, 15           0, 15
-pattern   ff_hot   vpp_write_droop_mv        30.795          30.803
-pattern   ff_hot   CPU seconds               1,088           880
-pattern   ss_hot   errors, regen_points      0, 30           0, 30
-pattern   ss_hot   vpp_write_droop_mv        37.558          37.397
-pattern   ss_hot   CPU seconds               990             799
-disturb   tt       errors, bits_checked      0, 512          0, 512
-disturb   tt       CPU seconds               1,079           866
-hold      ff_hot   code, errors              7, 0            7, 0
-hold      ff_hot   retention_mid_us          86.481          86.481
-hold      ff_hot   model retention trimmed   1201 us         1201 us
-hold      ff_hot   CPU seconds               929             744
-========  =======  ========================  ==============  ==============
+======  =============================  ===============  ===============
+Corner  errors, bits_checked            before, CPU s    after, CPU s
+        (before and after)              (25fcd08)        (8f403c5)
+======  =============================  ===============  ===============
+tt      0 of 512, 0 of 512              1007             647
+ff_hot  0 of 512, 0 of 512              1115             734
+======  =============================  ===============  ===============
 
-The four runs take 4,086 CPU seconds before and 3,289 after, a fifth less.
-On the tree of commit 7d0925c the pattern bench also reads all 512 bits
-right at the other three corners, with these figures, and the disturb bench
-reads all 512 bits right at ff_hot in 825 CPU seconds.
+The 32 read cycles keep their cost: the saving is the 32 write cycles, about
+a third of the run.
 
-==========  ============  ==================  ===========
-Corner      regen_points  vpp_write_droop_mv  CPU seconds
-==========  ============  ==================  ===========
-tt          20            27.457              867
-ss_cold     30            28.944              864
-fs_hot      24            35.219              856
-==========  ============  ==================  ===========
+**vpp.** The plain operating point of the vpp bench failed for two reasons,
+seen in hand runs of its deck at every corner (scratch copies of the tree of
+commit 25fcd08). The 272 storage nodes make the matrix singular at ss_cold
+(6.2), and with them held the regulator alone still needs gmin stepping
+unless its trim decode and pass gate start near their levels. The fixes are
+bench-side only.
 
-The droop at ss_hot differs by 0.16 mV. A 20-cycle cut of the bench at
-ss_hot (scratch copies of both run decks), which holds the deepest droop
-(cycle 8), gives 37.558 mV and
-37.397 mV at reltol 1e-3, and 37.179 mV and 37.177 mV at reltol 1e-4, so
-the difference lies well within the 0.38 mV that the tighter setting moves
-the figure. At reltol 1e-3, the latches with their Liberty rise and fall, or
-kit inverters as the load of CLK, moved the cut to 37.29 mV and 37.28 mV.
+* The new vpp state include holds every storage node at VRD with .ic, the
+  level that the bench's write bitlines leave. A plain ``op`` does not apply
+  .ic, so the idle level of each code is now the operating point of a
+  0.2 ns transient, and the burst keeps its own. With ``rshunt`` in place of
+  the held nodes, 1e13 ohm still left one storage node at tt swinging between
+  0.23 V and 0.25 V from one iteration to the next, the rounding noise of 6.2.
+* The rows, the regulator and its trim decode are hinted at the code of the
+  deck parameter code, as expressions of it. Each code is set by alterparam
+  and reset. Without the trim decode hints, every code needed gmin stepping.
+* The pass gate is hinted 0.7 V under VDD18 in place of the 0.6 V of the
+  slices. The pass device's source-gate voltage is 0.46 V (ff_hot) to 0.68 V
+  (ss_cold), and at ss_cold with the 9 uA of IPRE drawn the 0.6 V hint sent
+  the burst's operating point into gmin stepping.
+* The bench uses KLU, which halves the analysis time of the default solver
+  here.
 
-6.11 Slice benches with fewer periphery instances
--------------------------------------------------
+Every one of the 80 operating points (five corners, eight codes, idle and
+burst) then converged without gmin stepping or the fallback. An idle
+transient takes 145 to 162 Newton iterations in all, of which 38 were the
+operating point at ff_hot, code 7. The old deck at ss_cold reached 11 of its
+16 operating points through the transient fallback and the other 5 by gmin
+stepping, and at ff_hot all 16 by gmin stepping.
 
-The column, access, sense_trip and hold_cell benches held the whole periphery
-beside the extracted array, although most of its columns only load the word
-lines. The sense amplifier is now habit_sense_bias (clamp replica and its
-capacitor, preamplifier tail mirror, the eight reference front ends, load rail
-switch, RPH delays and the SAE and CEN timing) and sixteen habit_sense_column,
-and the write drivers are habit_wdrv_enable and seventeen habit_wdrv_col, with
-exactly the devices and nets they had. habit_sense_front is a cell of its own,
-because the data column and the shared part both hold it. These leaves are
-the listed cells, and habit_sense and habit_wdrv are parents that the decks
-include, as habit_vpp is. SAE, VCLAMP and SR stay nets of habit_sense itself
-and the columns keep their names, so the whole-macro probes keep their paths.
+At the bench's reltol = 1e-4 the figures of the two decks differ by up to
+15 uV. A run of each deck at reltol = 1e-5 (scratch copies of the run decks
+with that one setting changed) moves them by 15 to 25 uV and brings the two
+within 1 uV of each other. The idle levels of the new deck lie 10 to 11 uV
+below the old ones at ss_cold and within 0.2 uV at ff_hot, and at
+reltol = 1e-5 within 1 uV at both corners. The README gives these rows to
+0.1 mV.
 
-Each slice deck keeps the columns under test, their neighbours, column 15
-beside the reference and the reference column, each with its own sense and
-write column. The other columns share one habit_sense_column and one
-habit_wdrv_col with m set to their number, on their read and write bitlines
-tied together at the array's ports. The extracted array, the row drivers, the
-regulator and the shared part stay whole. An m instance counts once below.
+=======  =============================  ===========  ===========  ============  ============
+Corner   Figure                         before       after        before, 1e-5  after, 1e-5
+=======  =============================  ===========  ===========  ============  ============
+ss_cold  step_min_mv                    39.3         39.3         39.301        39.301
+ss_cold  step_max_mv                    39.7174      39.7171      39.7174       39.7174
+ss_cold  error_max_mv                   10.582       10.593       10.567        10.568
+ff_hot   step_min_mv                    40.058       40.055       40.056        40.055
+ff_hot   step_max_mv                    40.3916      40.3916      40.3916       40.3916
+ff_hot   error_max_mv                   7.620        7.635        7.643         7.643
+both     nonmonotonic_steps, missed     0, 0         0, 0         0, 0          0, 0
+ss_cold  CPU s (signoff sim, together)  284          65
+ff_hot   CPU s (signoff sim, together)  78           68
+=======  =============================  ===========  ===========  ============  ============
 
-==========  ======================  ========  ==========  ==
+The new deck also took 70 s at tt, 67 s at ss_hot and 78 s at fs_hot, and it
+ran at the four corners of sweeps/crossings.toml, all with no stepping. The burst figures depend on the time step at the level of these
+differences: in a scratch copy of the new deck at ff_hot, a 20 ps step limit
+in place of 0.2 ns raised the burst averages by up to 36 uV. The cause was
+not looked for.
+
+**Power.** A shorter window does not hold the figure, so the power bench
+keeps its 32 cycles and trtol = 1. A scratch copy of the deck at tt (tree of commit
+25fcd08, with measures added after the transient) printed the average of every
+write and read pair. VPP falls 11 mV over the first four pairs and is back at
+its idle level only at the end of the run, but the power does not follow it.
+It falls from 0.766 mW in the first four pairs to 0.756 mW in the last four,
+because each write replaces a row of the bench state, whose ones sit at VDD,
+by written ones about 30 mV higher. The deselected ones then pass more sneak
+current from the idle RWL level into the read bitlines, so VRD delivers more
+and the clamps draw less from VDD18. A second copy with the state's ones at
+VDD + 30 mV, zeros at 0.31 V and the reference cells at a one drew 13 uW from
+VRD from the first pair on.
+
+==========================  ===========  ===========  ===========  ===========
+Pairs (write and read)      0 to 3       4 to 7       8 to 11      12 to 15
+==========================  ===========  ===========  ===========  ===========
+total (mW)                  0.7662       0.7652       0.7614       0.7560
+VDD18 (mW)                  0.4566       0.4526       0.4470       0.4435
+VRD (uW)                    6.52         9.42         11.37        12.81
+VPP at the start (V)        1.3593       1.3495       1.3545       1.3576
+total, written levels (mW)  0.7550       0.7577
+==========================  ===========  ===========  ===========  ===========
+
+The last pair reads 0.751 mW, low because no input changes for a following
+cycle fall inside the window. Eight pairs from the written levels average
+0.7558 mW (0.7563 mW at reltol = 1e-4) in 415 CPU seconds against 854 s for
+the bench, but that is 0.8 % under the bench's 0.7617 mW, while a run of the
+bench at reltol = 1e-4 moves its average by 0.03 %, to 0.7619 mW (VDD
+0.2962 to 0.2968 mW, VDD18 0.4496 to 0.4495 mW, 1870 CPU seconds). The
+bench's figure includes the rewriting of the state's levels, which no short
+window keeps. At the default trtol the same copy gave 0.7597 mW, as in 6.9.
+Its input power fell by a quarter there, as if the current spikes of the
+input edges were integrated between too few time points.
+
+6.13 Column slice with two row drivers
+--------------------------------------
+
+The column bench drives its selects from the bench, and rows 1 to 15 hold the
+same data and stay deselected through the read. The row drivers are now the
+leaf cell habit_rowdrv_row, with habit_rowdrv a parent that the decks include.
+The column deck keeps rows 0 and 1 (the read row and its neighbour) and drives
+rows 2 to 15 from one habit_rowdrv_row with m=14 on word lines tied at the
+array's ports, which takes 224 of its 1,452 MOS away. The bench state refuses
+a deck whose tied rows hold different data. The droop is read on RWL1 and on
+the tied lines. The other slices hold the decoder, whose outputs cannot be
+tied, and keep all sixteen rows.
+
+The deck ran at the five corners, nominal, beside the deck before the change
+(``signoff sim -j 1 --samples 0``, commits d86267a and the commit of this
+change, pairs run at the same time on a shared machine). Every margin, sense
+signal, latch signal, bias level and error count printed the same digits, and
+rwl_droop_mv moved by at most 0.0006 mV (4.2047 against 4.2044 at tt, 3.2060
+against 3.2054 at ss_cold). The CPU time fell from 15.9 to 17.5 s to 13.6 to
+15.4 s a run, 13 % in all.
+
+6.14 A longer step limit in the pattern bench
+---------------------------------------------
+
+The pattern bench limits its step to 0.2 ns. A copy with a 1 ns limit (the
+tree of commit 25fcd08, ff_hot, run beside the unchanged deck) read all
+512 bits right with 15 points through each regeneration and a write droop of
+30.789 mV against 30.795 mV, in 993 CPU seconds against 1033. The limit binds
+on few steps, so the change was not kept.
+
 7. Model, trim and retention
 ============================
 

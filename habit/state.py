@@ -24,6 +24,9 @@ MIDDLE_CODE = 4
 VPP_BASE    = 1.20
 VPP_STEP    = 0.04
 
+# trim code taken from the deck parameter of that name
+CODE = "code"
+
 
 class StateError(Exception):
     pass
@@ -57,8 +60,15 @@ def column_data(row, column):
     return ONE
 
 
-def disturb_first(row, column):
-    return 0 if (row, column) == (5, 9) else 1
+# disturb levels, set by the deck parameter inverse
+SOLID   = "{solid_level}"
+LONE    = "{lone_level}"
+INVERSE = "inverse"
+
+
+def disturb_data(row, column):
+    """Solid ones with a zero at row 5, column 9, or the inverse."""
+    return LONE if (row, column) == (5, 9) else SOLID
 
 
 @dataclass(frozen=True)
@@ -96,7 +106,9 @@ def checkerboard_levels():
 
 # Outputs start opposite to the first value read, so a read that does not
 # happen counts as an error. Cells start opposite to the first value written,
-# so a write that does not happen shows.
+# so a write that does not happen shows. The disturb bench writes nothing: its
+# cells and reference cells start at the levels that writes leave, and the deck
+# parameter inverse picks the pattern.
 BENCHES = {
     "column":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12, decoder=False, kept=READ_KEPT,
                         rows=READ_ROWS),
@@ -107,8 +119,7 @@ BENCHES = {
     "pattern":    Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs(), mixed=True),
     "power":      Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
     "hold":       Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs(), mixed=True),
-    "disturb":    Bench("xmac.", grid(lambda row, column: opposite(disturb_first(row, column))), ZERO,
-                        [0] * 16, mixed=True),
+    "disturb":    Bench("xmac.", grid(disturb_data), ONE, [INVERSE] * 16, mixed=True),
     "soa":        Bench("xmac.", grid(lambda row, column: HIGH if checkerboard_bit(row, column) else LOW),
                         HIGH, [0] * 16, code=7),
 }
@@ -174,15 +185,22 @@ def cell_lines(prefix, levels, reference):
     return [".ic " + " ".join(group) for group in chunks(words)]
 
 
+def output_levels(bit):
+    """Output and its complement for a bit of 0, 1 or the deck parameter inverse."""
+    if bit == INVERSE:
+        return f"{{vdd*{INVERSE}}}", f"{{vdd*(1-{INVERSE})}}"
+    return (HIGH, LOW) if bit else (LOW, HIGH)
+
+
 def output_lines(prefix, bits, kept=()):
-    if len(bits) != COLUMNS or any(bit not in (0, 1) for bit in bits):
-        raise StateError("the outputs need 16 bits of 0 or 1")
+    if len(bits) != COLUMNS or any(bit not in (0, 1, INVERSE) for bit in bits):
+        raise StateError("the outputs need 16 bits of 0, 1 or inverse")
     root = sense_root(prefix, kept)
     words = []
     for name, columns in column_groups(kept):
         if len({bits[column] for column in columns}) != 1:
             raise StateError(f"columns {columns} share one sense column but start at different outputs")
-        level, complement = (HIGH, LOW) if bits[columns[0]] else (LOW, HIGH)
+        level, complement = output_levels(bits[columns[0]])
         words.append(f"v(q{name})={level}")
         words.append(f"v({root}xs{name}.xla.qi)={level}")
         words.append(f"v({root}xs{name}.xla.qb)={complement}")
@@ -200,6 +218,13 @@ def level(bit):
 
 def vpp_level(code):
     return VPP_BASE + VPP_STEP * code
+
+
+def vpp_hint(code):
+    """Idle VPP of a code, or an expression of the deck parameter."""
+    if code == CODE:
+        return f"{{{VPP_BASE:.2f}+{VPP_STEP:.2f}*{CODE}}}"
+    return f"{vpp_level(code):.2f}"
 
 
 def row_groups(kept=()):
@@ -229,7 +254,7 @@ def row_hints(prefix, code, kept=()):
         base = f"{prefix}xr{name}." if kept else f"{prefix}xrow.x{name}."
         lines.append(f".nodeset v({base}lsx)={{vbb+1.66}} v({base}lsy)={{vbb}} v({base}lsb)={{vbb}}"
                      f" v({base}wsb)={{vdd}} v({base}rsb)={{vdd}} v({base}rdrv)=0"
-                     f" v({prefix}rwl{name})={{vrd}} v({prefix}wwl{name})={vpp_level(code):.2f}")
+                     f" v({prefix}rwl{name})={{vrd}} v({prefix}wwl{name})={vpp_hint(code)}")
     return lines
 
 
@@ -283,7 +308,31 @@ def decoder_hints(prefix, address=0):
     return nodesets(words)
 
 
-def regulator_hints(prefix, code):
+def trim_words(stage, code):
+    """Trim decode at rest: each bit and its complement, and the one tap selected.
+
+    For the deck parameter, every level is an expression of it, and alterparam
+    with reset moves the hints with the code.
+    """
+    words = []
+    for bit in range(3):
+        if code == CODE:
+            value = f"(floor({CODE}/{2 ** bit})-2*floor({CODE}/{2 ** (bit + 1)}))"
+            high, low = f"{{vdd*{value}}}", f"{{vdd*(1-{value})}}"
+        else:
+            value = (code >> bit) & 1
+            high, low = level(value), level(1 - value)
+        words += [f"v({stage}t{bit})={high}", f"v({stage}t{bit}b)={low}"]
+    for tap in range(8):
+        if code == CODE:
+            selected, other = f"{{{CODE}=={tap}?vdd:0}}", f"{{{CODE}=={tap}?0:vdd}}"
+        else:
+            selected, other = level(tap == code), level(tap != code)
+        words += [f"v({stage}xt{tap}.sel)={selected}", f"v({stage}xt{tap}.selb)={other}"]
+    return words
+
+
+def regulator_hints(prefix, code, gate="{vdd18-0.6}"):
     """VPP regulator settled at its code: FB at VREF, trim decode static.
 
     The whole macro converges directly with every node of the loop hinted, and
@@ -293,16 +342,16 @@ def regulator_hints(prefix, code):
     """
     base = f"{prefix}xvpp."
     stage = f"{base}xstage."
-    vpp = vpp_level(code)
     if prefix:
+        vpp = vpp_level(code)
         words = [f"v(vpp)={vpp:.2f}", f"v({stage}xch.1)={vpp:.2f}",
                  f"v({base}fb)={{vref}}", f"v({base}biasp)={{vdd18-0.97}}", f"v({base}xota.tail)={{vref+0.65}}",
                  f"v({base}xota.diode)={{vref}}", f"v({base}drive)={{vref}}", f"v({base}xota.lag)={{vref}}",
-                 f"v({base}xota.xcz.1)={{vref}}", f"v({stage}gate)={{vdd18-0.6}}"]
+                 f"v({base}xota.xcz.1)={{vref}}", f"v({stage}gate)={gate}"]
         words += [f"v({stage}tap{tap})={{vref*{vpp / vpp_level(tap):.4f}}}" for tap in range(8)]
     else:
         words = [f"v({base}fb)={{vref}}", f"v({base}biasp)={{vdd18-0.95}}", f"v({base}xota.tail)={{vref+0.6}}",
-                 f"v({base}xota.diode)=0.6", f"v({stage}gate)={{vdd18-0.6}}"]
+                 f"v({base}xota.diode)=0.6", f"v({stage}gate)={gate}"]
         # OTA output at or below its level at every corner, two slow hv
         # source-gate voltages under VDD18. Left free or hinted above its
         # level, it sent ff and fs into gmin stepping (design notes, 6.8).
@@ -310,11 +359,7 @@ def regulator_hints(prefix, code):
         # soft start idle: comparator low, its switch open
         words += [f"v({base}xota.sdiv)={{vdd18*0.37}}", f"v({base}xota.scmp)={LOW}", f"v({base}xota.smir)=0.7",
                   f"v({base}xota.stail)={{vref+0.8}}", f"v({base}xota.ssd)={{vref+0.6}}"]
-    for bit in range(3):
-        value = (code >> bit) & 1
-        words += [f"v({stage}t{bit})={level(value)}", f"v({stage}t{bit}b)={level(1 - value)}"]
-    for tap in range(8):
-        words += [f"v({stage}xt{tap}.sel)={level(tap == code)}", f"v({stage}xt{tap}.selb)={level(tap != code)}"]
+    words += trim_words(stage, code)
     return nodesets(words)
 
 
@@ -361,7 +406,7 @@ def resistor_paths(subckts, name, path):
     return found
 
 
-def thermal_hints(prefix, kept=()):
+def thermal_hints(prefix, kept=(), sense=True):
     """Thermal node of every rppd in the sense amplifier and the regulator.
 
     The kit's rppd has a thermal node that only a tiny conductance holds; from
@@ -371,7 +416,9 @@ def thermal_hints(prefix, kept=()):
     subckts = sense_cells()
     for name in ("habit_vpp_ota", "habit_vpp_stage"):
         subckts.update(cells.read_cells(CELLS / f"{name}.spice"))
-    if kept:
+    if not sense:
+        paths = []
+    elif kept:
         paths = resistor_paths(subckts, "habit_sense_bias", f"{prefix}xbias.")
         for name, _ in column_groups(kept):
             paths += resistor_paths(subckts, "habit_sense_column", f"{prefix}xs{name}.")
@@ -382,7 +429,40 @@ def thermal_hints(prefix, kept=()):
     return nodesets([f"v({path}.dt)=0" for path in paths])
 
 
+def banner(name):
+    return [
+        "* " + "=" * 78,
+        f"* {name}_state.inc  initial state of the {name} bench",
+        "* " + "=" * 78,
+        f"* Generated by python3 -m habit.state {name}. Do not edit.",
+        "",
+    ]
+
+
+def vpp_lines():
+    """Regulator bench: rows idle and the regulator at the deck parameter's code.
+
+    Every storage node is held at VRD, the level that the write bitlines of
+    the bench leave, through each operating point. With only leakage on them
+    the matrix is singular at ss_cold, and the plain operating point fails
+    there. The pass gate is hinted 0.7 V under VDD18, because with the average
+    write current drawn the slice hint of 0.6 V sent ss_cold into gmin
+    stepping.
+    """
+    lines = banner("vpp")
+    lines.append("* stored data, held through each operating point")
+    lines += cell_lines("", grid(lambda row, column: "{vrd}"), "{vrd}")
+    lines += ["", f"* idle rows and the regulator settled at the deck parameter {CODE}"]
+    lines += row_hints("", CODE)
+    lines += regulator_hints("", CODE, gate="{vdd18-0.7}")
+    lines += ["", "* thermal nodes of the resistors"]
+    lines += thermal_hints("", sense=False)
+    return "\n".join(lines) + "\n"
+
+
 def deck_lines(name, code=None):
+    if name == "vpp":
+        return vpp_lines()
     try:
         bench = BENCHES[name]
     except KeyError:
@@ -391,14 +471,7 @@ def deck_lines(name, code=None):
         if code not in range(8):
             raise StateError(f"no trim code {code}")
         bench = replace(bench, code=code)
-    lines = [
-        "* " + "=" * 78,
-        f"* {name}_state.inc  initial state of the {name} bench",
-        "* " + "=" * 78,
-        f"* Generated by python3 -m habit.state {name}. Do not edit.",
-        "",
-        "* stored data",
-    ]
+    lines = banner(name) + ["* stored data"]
     lines += cell_lines(bench.prefix, bench.levels, bench.reference)
     if bench.rows:
         check_shared_rows(bench.levels, bench.rows)
