@@ -391,7 +391,7 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE file per block; habit_sense, habit_wdrv, habit_vpp and habit_macro are the parents |
+| cells/ | one SPICE file per block; habit_rowdrv, habit_sense, habit_wdrv, habit_vpp and habit_macro are the parents |
 | rtl/ | habit_ctrl.sv and its Yosys script |
 | flow/ | OpenROAD flow settings, constraints, timing script and the routed false-select testbench |
 | verif/ | the macro model, the logic testbench, the reset test and the script that runs them in Icarus |
