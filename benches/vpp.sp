@@ -4,7 +4,6 @@ HABIT VPP regulator, eight trim codes idle and under writes
 * ==============================================================================
 
 .include cells/habit_vpp.spice
-.include cells/habit_rowdrv.spice
 .include build/state/vpp_state.inc
 
 .param   code = 0
@@ -38,8 +37,9 @@ XVPP   vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
 * Row drivers and array as the VPP load
 * ------------------------------------------------------------------------------
 * Row 15 is written at 100 MHz while the burst runs, and every other select stays
-* low. All bitlines sit at VRD. VWSEL and IPRE are idle here and set for the burst
-* in the control block.
+* low. All bitlines sit at VRD. Rows 0 to 14 are alike, so their word lines are
+* tied at the array's ports and driven by one row with m=15. VWSEL and IPRE are
+* idle here and set for the burst in the control block.
 * IPRE draws the average write current, 0.09 pC per cycle, during the operating
 * point and stops half a cycle before the first write returns its word line to
 * VPP, so that the burst starts on its own periodic state and needs no settling.
@@ -53,13 +53,12 @@ VWSEL  wsels  0      pulse(0 0 0.5n 100p 100p 4.8n 10n)
 RWSEL  wsels  wsel15 1k
 IPRE   vpp    0      pwl(0 0 100p 0)
 
-XROW   low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low wsel15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ vpp vbb vrd vdd 0 habit_rowdrv
-XARR   wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
+XR15   low wsel15 rwl15   wwl15   vpp vbb vrd vdd 0 habit_rowdrv_row
+XRLOAD low low    rwlload wwlload vpp vbb vrd vdd 0 habit_rowdrv_row m=15
+XARR   wwlload wwlload wwlload wwlload wwlload wwlload wwlload wwlload
++ wwlload wwlload wwlload wwlload wwlload wwlload wwlload wwl15
++ rwlload rwlload rwlload rwlload rwlload rwlload rwlload rwlload
++ rwlload rwlload rwlload rwlload rwlload rwlload rwlload rwl15
 + vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd
 + vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd
 + vdd 0 habit_array

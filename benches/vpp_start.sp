@@ -4,7 +4,6 @@ HABIT VPP regulator start-up from rail ramps of 1 us and 100 us, codes 0 and 7
 * ==============================================================================
 
 .include cells/habit_vpp.spice
-.include cells/habit_rowdrv.spice
 
 .csparam vsup  = {vdd}
 .csparam vhigh = {vdd18}
@@ -36,7 +35,9 @@ XVPP   vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
 * ------------------------------------------------------------------------------
 * Row drivers and array as the VPP load
 * ------------------------------------------------------------------------------
-* Every select stays low and all bitlines sit at VRD.
+* Every select stays low and all bitlines sit at VRD, so the sixteen rows are
+* alike. Their word lines are tied at the array's ports and driven by one row
+* with m=16.
 
 VVRD   vrds   0      {vrd}
 RVRD   vrds   vrd    2
@@ -44,13 +45,9 @@ VVBB   vbbs   0      {vbb}
 RVBB   vbbs   vbb    2
 VLOW   low    0      0
 
-XROW   low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low low
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ vpp vbb vrd vdd 0 habit_rowdrv
-XARR   wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
+XROWS  low low rwl wwl vpp vbb vrd vdd 0 habit_rowdrv_row m=16
+XARR   wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
++ rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl
 + vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd
 + vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd vrd
 + vdd 0 habit_array

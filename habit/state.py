@@ -95,6 +95,9 @@ READ_KEPT = (0, 1, 2, 3, 4, 15)
 # one row driver with m on tied word lines.
 READ_ROWS = (0, 1)
 
+# The regulator bench writes row 15 and holds the other rows alike.
+VPP_ROWS = (15,)
+
 
 def checkerboard_outputs():
     return [1 - checkerboard_bit(0, column) for column in range(COLUMNS)]
@@ -453,7 +456,7 @@ def vpp_lines():
     lines.append("* stored data, held through each operating point")
     lines += cell_lines("", grid(lambda row, column: "{vrd}"), "{vrd}")
     lines += ["", f"* idle rows and the regulator settled at the deck parameter {CODE}"]
-    lines += row_hints("", CODE)
+    lines += row_hints("", CODE, VPP_ROWS)
     lines += regulator_hints("", CODE, gate="{vdd18-0.7}")
     lines += ["", "* thermal nodes of the resistors"]
     lines += thermal_hints("", sense=False)
