@@ -1007,9 +1007,19 @@ the bench, but that is 0.8 % under the bench's 0.7617 mW, while a run of the
 bench at reltol = 1e-4 moves its average by 0.03 %, to 0.7619 mW (VDD
 0.2962 to 0.2968 mW, VDD18 0.4496 to 0.4495 mW, 1870 CPU seconds). The
 bench's figure includes the rewriting of the state's levels, which no short
-window keeps. At the default trtol the same copy gave 0.7597 mW, as in 6.9.
-Its input power fell by a quarter there, as if the current spikes of the
-input edges were integrated between too few time points.
+window keeps.
+
+trtol = 1 stays too. At the default trtol the same copy gave 0.7597 mW, as in
+6.9, and its input power fell by a quarter, as if the current spikes of the
+input edges were integrated between too few time points. A third copy
+integrated the power of each source in a 1 nF capacitor, which the simulator
+integrates with its own formula, beside the averages of the deck. It gave
+0.7635 mW at trtol = 1, where the deck's averages gave 0.7617 mW, and
+0.7659 mW at the default trtol with the read pacing of 6.9, where they gave
+0.7595 mW. So the figure moves by 0.2 to 0.5 % with the time step and the way
+the currents are summed, ten times what reltol = 1e-4 moves it. The cause
+was not looked for further, and the figure is what the deck prints with
+trtol = 1.
 
 7. Model, trim and retention
 ============================
