@@ -904,9 +904,11 @@ state, other data cells       1.23         0.33         1.35         0.33
 state, reference cells        1.23         1.23         1.35         1.35
 ============================  ===========  ===========  ===========  ===========
 
-Both runs of each corner were started together with ``signoff sim`` from two
-worktrees, on a machine shared with other runs. CPU seconds are user time from
-``/usr/bin/time``.
+The runs used ``signoff sim`` from two worktrees, on a machine shared with
+other runs, and CPU seconds are user time from ``/usr/bin/time``. At tt both
+runs started together. At ff_hot the new run started 8 minutes after the old
+one, which it overlapped for 10 of its 12 minutes, and another simulation ran
+beside it after that.
 
 ======  =============================  ===============  ===============
 Corner  errors, bits_checked            before, CPU s    after, CPU s
@@ -916,8 +918,8 @@ tt      0 of 512, 0 of 512              1007             647
 ff_hot  0 of 512, 0 of 512              1115             734
 ======  =============================  ===============  ===============
 
-The 32 read cycles keep their cost: the saving is the 32 write cycles, about
-a third of the run.
+The saving is the 32 write cycles, about a third of the run, and the 32 read
+cycles keep their cost.
 
 **vpp.** The plain operating point of the vpp bench failed for two reasons,
 seen in hand runs of its deck at every corner (scratch copies of the tree of
