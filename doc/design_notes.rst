@@ -1256,9 +1256,11 @@ state, other data cells       1.23         0.33         1.35         0.33
 state, reference cells        1.23         1.23         1.35         1.35
 ============================  ===========  ===========  ===========  ===========
 
-Both runs of each corner were started together with ``signoff sim`` from two
-worktrees, on a machine shared with other runs. CPU seconds are user time from
-``/usr/bin/time``.
+The runs used ``signoff sim`` from two worktrees, on a machine shared with
+other runs, and CPU seconds are user time from ``/usr/bin/time``. At tt both
+runs started together. At ff_hot the new run started 8 minutes after the old
+one, which it overlapped for 10 of its 12 minutes, and another simulation ran
+beside it after that.
 
 ======  =============================  ===============  ===============
 Corner  errors, bits_checked            before, CPU s    after, CPU s
@@ -1268,8 +1270,8 @@ tt      0 of 512, 0 of 512              1007             647
 ff_hot  0 of 512, 0 of 512              1115             734
 ======  =============================  ===============  ===============
 
-The 32 read cycles keep their cost: the saving is the 32 write cycles, about
-a third of the run.
+The saving is the 32 write cycles, about a third of the run, and the 32 read
+cycles keep their cost.
 
 **vpp.** The plain operating point of the vpp bench failed for two reasons,
 seen in hand runs of its deck at every corner (scratch copies of the tree of
@@ -1359,9 +1361,19 @@ the bench, but that is 0.8 % under the bench's 0.7617 mW, while a run of the
 bench at reltol = 1e-4 moves its average by 0.03 %, to 0.7619 mW (VDD
 0.2962 to 0.2968 mW, VDD18 0.4496 to 0.4495 mW, 1870 CPU seconds). The
 bench's figure includes the rewriting of the state's levels, which no short
-window keeps. At the default trtol the same copy gave 0.7597 mW, as in 6.9.
-Its input power fell by a quarter there, as if the current spikes of the
-input edges were integrated between too few time points.
+window keeps.
+
+trtol = 1 stays too. At the default trtol the same copy gave 0.7597 mW, as in
+6.9, and its input power fell by a quarter, as if the current spikes of the
+input edges were integrated between too few time points. A third copy
+integrated the power of each source in a 1 nF capacitor, which the simulator
+integrates with its own formula, beside the averages of the deck. It gave
+0.7635 mW at trtol = 1, where the deck's averages gave 0.7617 mW, and
+0.7659 mW at the default trtol with the read pacing of 6.9, where they gave
+0.7595 mW. So the figure moves by 0.2 to 0.5 % with the time step and the way
+the currents are summed, ten times what reltol = 1e-4 moves it. The cause
+was not looked for further, and the figure is what the deck prints with
+trtol = 1.
 
 6.13 Column slice with two row drivers
 --------------------------------------
