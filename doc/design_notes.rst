@@ -1405,6 +1405,44 @@ tree of commit 25fcd08, ff_hot, run beside the unchanged deck) read all
 30.789 mV against 30.795 mV, in 993 CPU seconds against 1033. The limit binds
 on few steps, so the change was not kept.
 
+6.15 Regulator benches with one row driver, model decay
+-------------------------------------------------------
+
+The vpp and vpp_start benches load the regulator with the row drivers and the
+extracted array, with every bitline at VRD, so their rows are alike but for
+row 15, which vpp writes. vpp_start now drives its sixteen word lines, tied at
+the array's ports, from one habit_rowdrv_row with m=16, and vpp drives rows 0
+to 14 from one with m=15 and row 15 from its own. The runs below are
+``signoff sim -j 1`` on commit b663b81 (before) and on the commit of this
+change (after), each pair at the same time on a shared machine.
+
+==========  =======  ===========================================  ======  =====
+Bench       Corner   Figures, before and after                    CPU s   CPU s
+                                                                  before  after
+==========  =======  ===========================================  ======  =====
+vpp         ss_cold  every printed figure equal (step_min 39.3,   66.1    47.2
+                     step_max 39.717, error_max 10.593 mV)
+vpp         ff_hot   every printed figure equal but one wlow in   73.1    49.3
+                     the fifth digit (step_min 40.055, error_max
+                     7.635 mV)
+vpp_start   ss_cold  settle 2.1502 against 2.1515 us, peak        37.8    29.2
+                     1.4764 against 1.4768 V
+vpp_start   ff_hot   settle 1.1239 against 1.1255 us, peak        31.0    22.5
+                     1.4888 against 1.4889 V
+==========  =======  ===========================================  ======  =====
+
+The vpp_start figures move by less than the step limit moves them (4.4). The
+loop bench was tried the same way. Its figures were equal, but at ff_hot each
+of its four operating points then needed gmin stepping (64 CPU seconds
+against 21), so it keeps its sixteen rows.
+
+The model's decay integrated each of the 256 cells of a die with its own
+interpolation of the leakage. The rate of a cell is the sum of a term common
+to every cell and a channel term scaled by its write-device draw, so both are
+now interpolated once for all cells, and the first failure of every cell is
+found at once. Ten seeded dies and the nominal die at tt pick the same codes
+with retentions equal to within 1e-15, and a die takes a fifth less time.
+
 7. Model, trim and retention
 ============================
 
