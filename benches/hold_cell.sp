@@ -8,7 +8,6 @@ HABIT one cell of each data value after a 20 us hold
 * reference bitline at VDD. Row 0 is read at the end.
 
 .include cells/habit_vpp.spice
-.include cells/habit_rowdrv.spice
 .include build/state/hold_cell_state.inc
 
 .param one_level  = {vdd}
@@ -41,12 +40,8 @@ VT2   trim2 0  {vdd}
 * Write, hold and read
 * ------------------------------------------------------------------------------
 
-VA0   a0    0  0
-VA1   a1    0  0
-VA2   a2    0  0
-VA3   a3    0  0
-VWPH  wphs  0  pwl(0 0 2n 0 2.1n {vdd} 6.5n {vdd} 6.6n 0)
-RWPH  wphs  wph  200
+VWSEL wsels 0  pwl(0 0 2.15n 0 2.25n {vdd} 6.65n {vdd} 6.75n 0)
+RWSEL wsels wsel0 200
 VDEN  dens  0  pwl(0 0 1n 0 1.1n {vdd} {trelease} {vdd} {trelease+100p} 0)
 RDEN  dens  den  200
 VD0   d0s   0  pwl(0 {vdd} 8n {vdd} 8.1n 0)
@@ -55,6 +50,12 @@ VD1   d1s   0  pwl(0 0 8n 0 8.1n {vdd})
 RD1   d1s   d1   200
 VRPH  rphs  0  pwl(0 0 {tread} 0 {tread+100p} {vdd} {tread+5n} {vdd} {tread+5.1n} 0)
 RRPH  rphs  rph  200
+VRSEL rsels 0  pwl(0 0 {tread+150p} 0 {tread+250p} {vdd} {tread+5.15n} {vdd} {tread+5.25n} 0)
+RRSEL rsels rsel0 200
+RRS1  rsel1    0 1k
+RRSL  rselload 0 1k
+RWS1  wsel1    0 1k
+RWSL  wselload 0 1k
 
 * ------------------------------------------------------------------------------
 * Macro slice
@@ -70,16 +71,9 @@ RRPH  rphs  rph  200
 
 XVPP  vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
 
-XDEC  a0 a1 a2 a3 rph wph
-+ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
-+ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
-+ vdd 0 habit_decoder
-
-XROW  rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
-+ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ vpp vbb vrd vdd 0 habit_rowdrv
+XR0    rsel0    wsel0    rwl0    wwl0    vpp vbb vrd vdd 0 habit_rowdrv_row
+XR1    rsel1    wsel1    rwl1    wwl1    vpp vbb vrd vdd 0 habit_rowdrv_row
+XRLOAD rselload wselload rwlload wwlload vpp vbb vrd vdd 0 habit_rowdrv_row m=14
 
 XEN    den deni denb vdd 0 habit_wdrv_enable
 XC0    d0  deni denb wbl0    vrd vdd 0 habit_wdrv_col
@@ -89,8 +83,10 @@ XCLOAD vdd deni denb wblload vrd vdd 0 habit_wdrv_col m=12
 XC15   vdd deni denb wbl15   vrd vdd 0 habit_wdrv_col
 XCR    vdd deni denb wblr    vrd vdd 0 habit_wdrv_col
 
-XARR  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
+XARR  wwl0 wwl1 wwlload wwlload wwlload wwlload wwlload wwlload wwlload wwlload
++ wwlload wwlload wwlload wwlload wwlload wwlload
++ rwl0 rwl1 rwlload rwlload rwlload rwlload rwlload rwlload rwlload rwlload
++ rwlload rwlload rwlload rwlload rwlload rwlload
 + wbl0 wbl1 wbl2 wblload wblload wblload wblload wblload wblload wblload wblload wblload wblload
 + wblload wblload wbl15 wblr
 + rbl0a rbl1a rbl2 rblload rblload rblload rblload rblload rblload rblload rblload rblload rblload

@@ -9,7 +9,6 @@ HABIT sense trip point against an eighth of the reference current
 * the same instants.
 
 .include cells/habit_vpp.spice
-.include cells/habit_rowdrv.spice
 .include build/state/sense_trip_state.inc
 
 .param one_level  = {vdd}
@@ -48,11 +47,13 @@ VT2   trim2 0  {vdd}
 
 VRPH  rphs  0  pwl(0 0 {tread} 0 {tread+100p} {vdd})
 RRPH  rphs  rph  200
-VWPH  wph   0  0
-VA0   a0    0  0
-VA1   a1    0  0
-VA2   a2    0  0
-VA3   a3    0  0
+VSEL  rsels 0  pwl(0 0 {tread+150p} 0 {tread+250p} {vdd})
+RSEL  rsels rsel0 200
+RRS1  rsel1    0 1k
+RRSL  rselload 0 1k
+RWS0  wsel0    0 1k
+RWS1  wsel1    0 1k
+RWSL  wselload 0 1k
 
 * ------------------------------------------------------------------------------
 * Macro slice
@@ -68,16 +69,9 @@ VA3   a3    0  0
 
 XVPP  vref trim0 trim1 trim2 vpp vdd18 vdd 0 habit_vpp
 
-XDEC  a0 a1 a2 a3 rph wph
-+ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
-+ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
-+ vdd 0 habit_decoder
-
-XROW  rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
-+ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ vpp vbb vrd vdd 0 habit_rowdrv
+XR0    rsel0    wsel0    rwl0    wwl0    vpp vbb vrd vdd 0 habit_rowdrv_row
+XR1    rsel1    wsel1    rwl1    wwl1    vpp vbb vrd vdd 0 habit_rowdrv_row
+XRLOAD rselload wselload rwlload wwlload vpp vbb vrd vdd 0 habit_rowdrv_row m=14
 
 XEN    0 deni denb vdd 0 habit_wdrv_enable
 XC0    0 deni denb wbl0    vrd vdd 0 habit_wdrv_col
@@ -86,8 +80,10 @@ XCLOAD 0 deni denb wblload vrd vdd 0 habit_wdrv_col m=13
 XC15   0 deni denb wbl15   vrd vdd 0 habit_wdrv_col
 XCR    0 deni denb wblr    vrd vdd 0 habit_wdrv_col
 
-XARR  wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
+XARR  wwl0 wwl1 wwlload wwlload wwlload wwlload wwlload wwlload wwlload wwlload
++ wwlload wwlload wwlload wwlload wwlload wwlload
++ rwl0 rwl1 rwlload rwlload rwlload rwlload rwlload rwlload rwlload rwlload
++ rwlload rwlload rwlload rwlload rwlload rwlload
 + wbl0 wbl1 wblload wblload wblload wblload wblload wblload wblload wblload wblload wblload
 + wblload wblload wblload wbl15 wblr
 + rbl0a rbl1 rblload rblload rblload rblload rblload rblload rblload rblload rblload rblload

@@ -1443,6 +1443,35 @@ now interpolated once for all cells, and the first failure of every cell is
 found at once. Ten seeded dies and the nominal die at tt pick the same codes
 with retentions equal to within 1e-15, and a die takes a fifth less time.
 
+6.16 Selects from the bench in sense_trip and hold_cell
+------------------------------------------------------
+
+sense_trip and hold_cell held the row decoder only to select row 0, and its
+outputs cannot be tied, so they kept all sixteen row drivers. They now drive
+RSEL0 and WSEL0 from the bench through 200 ohm, with 100 ps edges 150 ps after
+the phase edges, as the column bench does, and keep rows 0 and 1 with rows 2
+to 15 on one row driver with m=14 (6.13). Each slice loses the decoder's
+252 MOS and 224 of the row drivers'. The runs below are ``signoff sim -j 1
+--samples 0`` on commit 2ad570d (before) and on the commit of this change
+(after), each pair at the same time on a shared machine.
+
+==========  =======  ==============================================  ======  =====
+Bench       Corner   Figures, before and after                       CPU s   CPU s
+                                                                     before  after
+==========  =======  ==============================================  ======  =====
+sense_trip  tt       trip error 0.1151 against 0.11511 %             27.5    19.3
+sense_trip  ff_hot   trip error 0.44148 against 0.44149 %            27.4    19.9
+hold_cell   tt       errors 0 and 0, margin 5.7732 against 5.774 uA,  35.3    25.0
+                     written zero 0.33157 against 0.33178 V
+hold_cell   ff_hot   errors 0 and 0, margin 5.1086 against 5.1078     32.6    22.4
+                     uA, sense 112.85 against 112.66 mV, written
+                     zero 0.27204 against 0.27248 V, one lost
+                     120.92 against 120.77 mV
+==========  =======  ==============================================  ======  =====
+
+The held levels move by under 0.5 mV, less than reltol 1e-4 moves them
+(6.11), and every count and margin holds.
+
 7. Model, trim and retention
 ============================
 

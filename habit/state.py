@@ -90,9 +90,9 @@ LOAD = "load"
 # column 15 beside the reference. The other columns share one of each with m.
 READ_KEPT = (0, 1, 2, 3, 4, 15)
 
-# The column slice drives its word lines from the bench, so it also keeps only
-# the read row and its neighbour. The other rows hold the same data and share
-# one row driver with m on tied word lines.
+# The column, sense_trip and hold_cell slices drive their selects from the
+# bench, so they also keep only the accessed row and its neighbour. The other
+# rows hold the same data and share one row driver with m on tied word lines.
 READ_ROWS = (0, 1)
 
 # The regulator bench writes row 15 and holds the other rows alike.
@@ -115,10 +115,11 @@ def checkerboard_levels():
 BENCHES = {
     "column":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12, decoder=False, kept=READ_KEPT,
                         rows=READ_ROWS),
-    "sense_trip": Bench("", grid(lambda row, column: ZERO), ONE, [0] * 16, kept=(0, 1, 15)),
+    "sense_trip": Bench("", grid(lambda row, column: ZERO), ONE, [0] * 16, decoder=False, kept=(0, 1, 15),
+                        rows=READ_ROWS),
     "access":     Bench("", grid(column_data), ONE, [0, 1, 0, 1] + [0] * 12, kept=READ_KEPT),
     "hold_cell":  Bench("", grid(lambda row, column: {(0, 0): ZERO, (0, 1): ONE}.get((row, column), ONE)),
-                        ONE, [0, 1] + [0] * 14, kept=(0, 1, 2, 15)),
+                        ONE, [0, 1] + [0] * 14, decoder=False, kept=(0, 1, 2, 15), rows=READ_ROWS),
     "pattern":    Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs(), mixed=True),
     "power":      Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs()),
     "hold":       Bench("xmac.", checkerboard_levels(), ZERO, checkerboard_outputs(), mixed=True),

@@ -50,7 +50,7 @@ def test_regulator_hints_follow_the_code():
 
 
 def test_decoder_hints_select_row_zero_with_both_phases_low():
-    text = state.deck_lines("sense_trip")
+    text = state.deck_lines("access")
     assert "v(xdec.xrow0.rowb)=0" in text
     assert "v(xdec.xrow1.rowb)={vdd}" in text
     assert "v(rsel0)=0" in text and "v(wsel0)=0" in text
