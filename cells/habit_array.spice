@@ -6,8 +6,9 @@
 * Asymmetric 2T cell
 * ------------------------------------------------------------------------------
 * The storage node SN is the write PMOS drain and the storage NMOS gate. The write
-* PMOS n-well sits at VDD, not VPP, so that a write at VBB stays inside the lv gate
-* rating.
+* PMOS n-well sits at VDD, not VPP, so that in a write at VBB the gate-to-well
+* voltage is VDD + 0.3 V instead of VPP + 0.3 V. At VDD = 1.32 V that is 1.62 V,
+* over the lv card's 1.6 V gate rating, as the specification's VDD and VBB set.
 
 .subckt habit_array_cell WWL RWL WBL RBL VDD VSS
 * write device: minimum width, long channel against subthreshold loss of a one

@@ -243,6 +243,10 @@ The column_mismatch corners are ss_cold, ss_hot and ff_hot. retention_trimmed
 is the checkerboard held for 20 us on the extracted array at the code that
 the trim procedure picked on the model of the same run. trimmed_yield is a
 stretch row and trimmed_yield_held the project's gate on the same figure.
+soa_idle and soa_read count the devices over their model-card rating in the
+settled states of an idle macro and of a held read; edges are not counted. A
+write at VDD = 1.32 V puts 1.62 V across the gate of each write device of the
+selected row, over the lv card's 1.6 V, as the specification's VDD and VBB set.
 
 5. Retention and trim
 =====================
@@ -401,7 +405,8 @@ Peak VPP, codes 0 and 7 (V)       <= 1.6  1.489     ff_hot    C    schematic
 Droop during writes (mV)                  27 to 38  all five  C    extracted
 ================================  ======  ========  ========  ===  =========
 
-Start-up and peak are taken over rail ramps of 1 us and 100 us. The droop
+Start-up and peak are taken over rail ramps of 1 us and 100 us, with VDD and
+VDD18 ramping together. The droop
 comes from the pattern bench at code 4.
 
 7. Power

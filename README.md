@@ -104,9 +104,9 @@ The rows and their worst figures in run C are listed below.
 | disturb (project) | at most 0 bits | 0 | tt and ff_hot | extracted | met |
 | sense_trip (project) | at most 10 % | 0.44 | ff_hot | extracted | met |
 | rwl_droop (project) | at most 10 mV | 4.2 | tt | extracted | met |
-| vpp_peak (project) | at most 1.6 V | 1.489 | ff_hot, 1 us and 100 us ramps | schematic | met |
-| soa_idle (project) | at most 0 devices | 0 | ff_hot, code 7 | extracted | met |
-| soa_read (project) | at most 0 devices | 0 | ff_hot, code 7 | extracted | met |
+| vpp_peak (project) | at most 1.6 V | 1.489 | ff_hot, 1 us and 100 us ramps, VDD and VDD18 together | schematic | met |
+| soa_idle (project) | at most 0 devices | 0 | ff_hot, code 7, settled idle; edges and writes not counted | extracted | met |
+| soa_read (project) | at most 0 devices | 0 | ff_hot, code 7, settled held read; edges and writes not counted | extracted | met |
 | trimmed_yield_held (project) | at least 999 dies | 1000 | ff_hot, 1000 dies | model | met |
 | flow_false_selects (project) | at most 0 events | 0 | flow run, slow and fast | routed | met |
 | flow_missed_phases (project) | at most 0 cycles | 0 | flow run, slow and fast | routed | met |
