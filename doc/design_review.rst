@@ -388,3 +388,9 @@ pinned to two cores was timed. The table lists the findings and their state.
      - low
      - Section 5 of the README describes what .ci/run does now.
      - reading
+   * - G9
+     - soa_idle, soa_read and the peak VPP were given without their conditions.
+     - low
+     - Datasheet 4.3 and 6 name them: settled states only, writes put 1.62 V
+       on write gates; VDD and VDD18 ramp together.
+     - reading
