@@ -340,7 +340,8 @@ pinned to two cores was timed. The table lists the findings and their state.
        (6.11, 6.13), disturb from the bench state (6.12), the vpp bench
        without the transient fallback (6.12), and a faster model decay. Each
        was shown by runs not to move a figure.
-     - run E of the README, pinned to two cores
+     - run E of the README, pinned to two cores on a slower machine: 135
+       minutes, still open in signoff/pending
    * - G2
      - The crossings configuration sat in signoff/, which CI does not run.
      - medium

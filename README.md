@@ -76,6 +76,7 @@ sense path. The runs are these.
 | B | the same on commit 89b0604, on a machine with no other runs; it exits 0 with the same verdicts | 89b0604 |
 | C | the same on commit ede96c6, with the model, the trim procedure, the logic bench, the flow and the four planted faults; it exits 0 with SIGNOFF PASS on both configurations and gives the CPU table of section 5 | ede96c6 |
 | D | the same on commit f5f1aa0, which changes only documents, plots, the plots target of the Makefile and a reason in signoff/pending; it exits 0 with SIGNOFF PASS on both configurations and every row's figure equal to run C's | f5f1aa0 |
+| E | the same on commit 7708a16, pinned to two cores (`taskset -c 0,1`) with `env -i` and an empty HOME, on a machine with no other runs; it exits 0 with SIGNOFF PASS on both configurations, the figure of every row that run C has equal to run C's, and gives the CPU table of section 5 | 7708a16 |
 
 The rows and their worst figures in run C are listed below.
 
@@ -108,6 +109,7 @@ The rows and their worst figures in run C are listed below.
 | soa_idle (project) | at most 0 devices | 0 | ff_hot, code 7, settled idle; edges and writes not counted | extracted | met |
 | soa_read (project) | at most 0 devices | 0 | ff_hot, code 7, settled held read; edges and writes not counted | extracted | met |
 | trimmed_yield_held (project) | at least 999 dies | 1000 | ff_hot, 1000 dies | model | met |
+| model_agreement_ff_hot (project, run E) | at most 25 % | 5.43 | ff_hot | model and extracted | met |
 | flow_false_selects (project) | at most 0 events | 0 | flow run, slow and fast | routed | met |
 | flow_missed_phases (project) | at most 0 cycles | 0 | flow run, slow and fast | routed | met |
 
@@ -219,52 +221,60 @@ that drives another block as kit cells (build/habit_ctrl_mixed.spice, written
 by habit/mixed.py). This takes about a fifth off each of their runs, with the
 same figures (design notes, section 6.10). The power bench keeps the
 transistor logic, whose own power its figure includes. The table gives the
-time of each bench in run C, on 8 cores with no other runs. Every run is
+time of each bench in run E, pinned to two cores. Every run is
 single-threaded, and the time of one run is the time from its deck or command
-to its last output in the run folder.
+to its last output in the run folder, read from the run folders' file times.
 
 | Bench | Runs in `make test` | Time of the runs | Longest run |
 |---|---|---|---|
-| pattern | 5 | 94.6 min | 19.8 min (ss_cold) |
-| disturb | 2 (tt, ff_hot) | 39.7 min | 20.4 min (ff_hot) |
-| column | 125 (40 samples at three corners, and five nominal) | 39.6 min | 0.4 min |
-| hold_cell | 40 | 29.6 min | 0.9 min |
-| hold (characterisation, trim, held checkerboard) | 1 | 17.2 min | 17.2 min |
-| vpp | 5 | 16.5 min | 6.1 min (ss_cold) |
-| power | 1 | 15.5 min | 15.5 min |
-| sense_trip | 5 | 3.4 min | 0.7 min |
-| vpp_start | 5 | 3.6 min | 0.9 min |
-| loop | 5 | 3.3 min | 1.3 min |
-| yield (1000 model dies) | 1 | 3.2 min | 3.2 min |
-| agreement (model and four hold_cell runs) | 1 | 3.0 min | 3.0 min |
-| flow | 1 | 1.7 min (two threads) | 1.7 min |
-| soa | 1 | 1.5 min | 1.5 min |
+| pattern | 5 | 106.3 min | 22.3 min (tt) |
+| column | 125 (40 samples at three corners, and five nominal) | 39.1 min | 0.4 min |
+| hold_cell | 40 | 24.6 min | 0.7 min |
+| power | 1 | 18.2 min | 18.2 min |
+| disturb | 2 (tt, ff_hot) | 24.3 min | 12.6 min (ff_hot) |
+| hold (characterisation, trim, held checkerboard) | 1 | 17.9 min | 17.9 min |
+| vpp | 5 | 6.5 min | 1.5 min (ff_hot) |
+| agreement (characterisation, model and hold_cell runs) | 2 (tt, ff_hot) | 4.5 min | 2.3 min |
+| loop | 5 | 3.9 min | 1.4 min (ss_cold) |
+| flow | 1 | 3.7 min (two threads) | 3.7 min |
+| yield (1000 model dies) | 1 | 3.3 min | 3.3 min |
+| vpp_start | 5 | 3.0 min | 0.7 min (ss_cold) |
+| sense_trip | 5 | 2.2 min | 0.5 min (ff_hot) |
+| soa | 1 | 1.9 min | 1.9 min |
 | access | 1 | 0.4 min | 0.4 min |
 | logic (Icarus) | 1 | under 0.1 min | |
-| planted faults of habit.toml | sense_trip at five corners, yield, logic | 3.0 min of wall time | |
-| array (habit_array.toml), with its LVS fault | 3 | under 1 min | |
-| decoder, rowdrv, wdrv, ctrl | 0 (design benches) | | 1 to 4 min each |
+| planted faults of habit.toml | sense_trip at five corners, yield, logic | 3.1 min of wall time | |
+| array (habit_array.toml), with its LVS fault | 3 | 1.1 min of wall time | |
+| decoder, rowdrv, wdrv, ctrl, codes | 0 (design benches) | | 1 to 4 min each |
 
-`/usr/bin/time` measured 280 CPU minutes (16,686 s of user and 135 s of
-system time) for the whole of run C, in 49 minutes of wall time, and
-307 CPU minutes in 52 minutes for run D of the same benches, whose pattern
-runs took 109 minutes against 95. Run B took
+`/usr/bin/time` measured 267 CPU minutes (15,910 s of user and 100 s of
+system time) for the whole of run E, in 2 hours 15 minutes of wall time on
+two cores; the signoff run of habit.toml took 131 minutes of it. Run E ran on
+a slower machine than runs A to D: its pattern run at tt took 1,340 s, where
+the same deck, with the same figures, took 867 CPU seconds in the runs of
+design notes section 6.10, on a machine shared with other runs. CPU figures compare only between runs on the same
+machine. On the machine of runs A to D, run C took 280 CPU minutes in
+49 minutes of wall time on 8 cores, run D 307 CPU minutes in 52 minutes, run B
 477 CPU minutes in 1 hour 24 minutes, and run A, on a shared machine,
-616 CPU minutes in 2 hours 2 minutes. Run C is still 40 % over the 200 CPU
-minutes allowed, and the pattern, disturb, hold and power runs are each
-longer than 15 minutes, so a machine with 2 cores would need about two and a
-half hours. Three cuts are recorded in the design notes: operating-point
-hints and pacing of the hold benches (sections 6.2, 6.3 and 6.6), read pacing
-in place of trtol = 1 in the pattern and disturb benches (section 6.9, 101 and
-40 minutes against 174 and 66), and hints that let the mismatch samples of the
-slice benches converge without gmin stepping (section 6.8, column and
-hold_cell 40 and 30 minutes against 99 and 61). The rest is set by what the
-specification fixes: 64 cycles of the whole macro at five corners, two
-disturb runs of 64 cycles, 160 mismatch samples of a column slice of about
-1,900 devices, and PSP evaluation at about 6.4 us per device and iteration.
-The open row stands in signoff/pending. `.ci/run` prints its own CPU time
-at the end, and fails if a run over 200 CPU minutes finds the row missing
-from the list, or a run within them finds it still there.
+616 CPU minutes in 2 hours 2 minutes.
+
+The budget is a clean-clone CI run pinned to two cores in at most
+85 minutes of wall time. Run E took 135 minutes, and the pattern, power and
+hold runs are each longer than 15 minutes. Since run C, the cuts of
+design notes sections 6.10 to 6.16 took about a fifth off each whole-macro
+run (control logic in XSPICE), 13 to 29 % off the slice runs (loading
+columns and rows as one instance each), a third off each disturb run (from the
+bench state), and about a third off the vpp, sense_trip and hold_cell runs;
+each was shown by runs not to move a figure. Earlier cuts are the
+operating-point hints and pacing of the hold benches (sections 6.2, 6.3 and
+6.6), read pacing in place of trtol = 1 in the pattern and disturb benches
+(section 6.9) and hints that let the mismatch samples of the slice benches
+converge without gmin stepping (section 6.8). The rest is set by what the
+specification fixes: 64 cycles of the whole macro at five corners, the disturb
+reads at two corners, 160 mismatch samples of a column slice, and PSP
+evaluation of every device at every iteration. The open row stands in
+signoff/pending. `.ci/run` prints its own CPU time at the end, for the record,
+and gates nothing on it.
 
 ### 5.1 Logic bench
 
@@ -373,15 +383,15 @@ The pins of habit_macro are listed below, in the order of its subcircuit.
 
 ## 8. Open items
 
-Every row, cell and fault of the specification is built, and run C signs off
-both configurations. The one open row in `signoff/pending`, which CI prints,
-is the project's own: the CPU time of a clean-clone CI run. Beside it, run C
-misses these aims of the second cut.
+Every row, cell and fault of the specification is built, and runs C and E
+sign off both configurations. The one open row in `signoff/pending`, which CI
+prints, is the project's own: the wall time of a clean-clone CI run pinned to
+two cores. Beside it, these aims of the second cut are missed.
 
-| Aim | Figure in run C |
+| Aim | Figure |
 |---|---|
-| CPU time of a clean-clone CI run, at most 200 CPU minutes | 280 CPU minutes in run C and 307 in run D (section 5) |
-| no single run over 15 minutes | pattern, disturb, hold and power runs take 15.5 to 20.4 minutes |
+| a clean-clone CI run pinned to two cores in at most 85 minutes | 135 minutes in run E (section 5) |
+| no single run over 15 minutes | pattern, power and hold runs take 17.9 to 22.3 minutes in run E |
 | each column case reaches the latch with five times the first cut's signal | 2.0 to 4.6 times (design notes, section 5.2) |
 | the reference node within a tenth of the smallest signal when SAE rises | within a tenth at tt, ss_hot, ss_cold and fs_hot; 11.9 mV against 112.9 mV (10.5 %) at ff_hot, and about a seventh at one corner crossing (doc/crossings.rst) |
 
