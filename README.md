@@ -249,23 +249,24 @@ to its last output in the run folder, read from the run folders' file times.
 
 `/usr/bin/time` measured 267 CPU minutes (15,910 s of user and 100 s of
 system time) for the whole of run E, in 2 hours 15 minutes of wall time on
-two cores; the signoff run of habit.toml took 131 minutes of it. Run E ran on
-a slower machine than runs A to D: its pattern run at tt took 1,340 s, where
-the same deck, with the same figures, took 867 CPU seconds in the runs of
-design notes section 6.10, on a machine shared with other runs. CPU figures compare only between runs on the same
-machine. On the machine of runs A to D, run C took 280 CPU minutes in
+two cores; signoff's spec stage on habit.toml took 131 minutes of it. Run E
+ran on a slower machine than the runs of design notes section 6.10: its
+pattern run at tt took 1,340 s, where the same deck, with the same figures,
+took 867 CPU seconds there on a machine shared with other runs. CPU figures
+compare only between runs on the same machine. Run C took 280 CPU minutes in
 49 minutes of wall time on 8 cores, run D 307 CPU minutes in 52 minutes, run B
 477 CPU minutes in 1 hour 24 minutes, and run A, on a shared machine,
 616 CPU minutes in 2 hours 2 minutes.
 
 The budget is a clean-clone CI run pinned to two cores in at most
 85 minutes of wall time. Run E took 135 minutes, and the pattern, power and
-hold runs are each longer than 15 minutes. Since run C, the cuts of
-design notes sections 6.10 to 6.16 took about a fifth off each whole-macro
-run (control logic in XSPICE), 13 to 29 % off the slice runs (loading
-columns and rows as one instance each), a third off each disturb run (from the
-bench state), and about a third off the vpp, sense_trip and hold_cell runs;
-each was shown by runs not to move a figure. Earlier cuts are the
+hold runs are each longer than 15 minutes. Besides the XSPICE logic above,
+the cuts since run C are the loading columns and rows of the slice benches as
+one instance each (design notes 6.11 and 6.13, 13 to 29 % off each run),
+disturb from the bench state (6.12, about a third off each run) and one row
+driver for alike rows or selects from the bench in the vpp, sense_trip and
+hold_cell benches (6.15 and 6.16, about 30 % off each run); each section gives
+its before-and-after runs and how far each figure moved. Earlier cuts are the
 operating-point hints and pacing of the hold benches (sections 6.2, 6.3 and
 6.6), read pacing in place of trtol = 1 in the pattern and disturb benches
 (section 6.9) and hints that let the mismatch samples of the slice benches
